@@ -1,0 +1,1 @@
+"""Sizing of 6T SRAM bitcells for SKY130."""

@@ -1,0 +1,32 @@
+import os
+from pathlib import Path
+
+KIT = "sky130"
+GRID_UM = 0.005
+MIN_WIDTH_UM = 0.42
+MIN_LENGTH_UM = 0.15
+
+MODELS = {
+    ("pullup", "svt"): "sky130_fd_pr__pfet_01v8",
+    ("pulldown", "svt"): "sky130_fd_pr__nfet_01v8",
+    ("pulldown", "lvt"): "sky130_fd_pr__nfet_01v8_lvt",
+    ("access", "svt"): "sky130_fd_pr__nfet_01v8",
+    ("access", "lvt"): "sky130_fd_pr__nfet_01v8_lvt",
+}
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def model_library():
+    path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"kit model file not found: {path} (is PDK_ROOT set?)")
+    return path
+
+
+def on_grid(value):
+    return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
