@@ -6,18 +6,20 @@ from coasize import sizing as sizing_module
 
 
 def command_netlist(args):
+    sizing = sizing_module.load(args.sizing)
+
     from coasize import netlist
 
-    sizing = sizing_module.load(args.sizing)
     out_dir = Path(args.out) if args.out else Path(args.sizing).parent
     for path in netlist.write_cells(sizing, out_dir, source=args.sizing):
         print(f"wrote {path}")
 
 
 def command_layout(args):
+    sizing = sizing_module.load(args.sizing)
+
     from coasize.layout import build
 
-    sizing = sizing_module.load(args.sizing)
     for path in build.write_cells(sizing, Path(args.gds), Path(args.lef)):
         print(f"wrote {path}")
 

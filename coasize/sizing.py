@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -80,7 +81,7 @@ def from_dict(data, source="sizing"):
                 continue
             raise SizingError(f"{source}: key '{key}' is missing from [sizing]")
         value = table[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SizingError(f"{source}: key '{key}' is not a number: {value!r}")
         values[key] = float(value)
     for key in FLAVOUR_KEYS:

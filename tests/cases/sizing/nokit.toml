@@ -1,0 +1,7 @@
+name = "nokit"
+kit = "nokit"
+
+[sizing]
+pullup_width = 0.42
+access_width = 0.56
+pulldown_width = 1.12

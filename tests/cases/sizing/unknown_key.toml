@@ -1,0 +1,9 @@
+name = "unknown_key"
+kit = "sky130"
+
+[sizing]
+pullup_width = 0.42
+access_width = 0.56
+pulldown_width = 1.12
+length = 0.15
+pullup_flavour = "lvt"
