@@ -1,0 +1,69 @@
+Design review
+=============
+
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 27 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The hold N-curve of a CR = 2 cell at ss and -40 C gave a different count of zero crossings for each setting of gmin and abstol, since near the DRV the channel currents lie below the current through gmin. The DRV moved by 0.2 V to 0.3 V across its limit.
+     - high
+     - Retention decks set ``gmin=1e-18 abstol=1e-18``. DRV comes from the smaller lobe of the hold butterfly on a 10 mV grid, with the N-curve crossing count as its second method.
+     - A test that the DRV moves by less than 5 mV when both options drop tenfold, and a 10 ms transient hold at ss and -40 C. Neither is written, and neither has run yet, since DRV is not built.
+   * - 2
+     - The planted fault (pull-down shrunk to the access width) was aimed at the nominal read SNM row, which such a cell still meets, so the faults check could never catch it.
+     - high
+     - The fault entry names ``spec:read_snm_mismatch``, and the budget prices its 80 runs, rebuild and extraction.
+     - The faults check of ``signoff run signoff/dense6t.toml``, once signoff/dense6t.toml holds the ``[[fault]]`` entry. It holds none yet, so this has not run yet.
+   * - 3
+     - The fault redraws the cell, and signoff keeps only the nets labelled in the top cell. The benches' probes on ``xdut.q`` and ``xdut.qb`` then reach floating nodes, so the butterfly collapses and the row reads zero or the post script crashes.
+     - high
+     - The generator labels q and qb in the bitcell. A butterfly with fewer than three crossings where the cell must be bistable is an error.
+     - tests/test_layout.py reads both labels from the built GDS, and tests/test_butterfly.py checks the error on fewer than three crossings. Both are being written and have not run yet.
+   * - 4
+     - A 40-instance DRV deck with 151 supply steps took 12.6 s to 18.8 s, which put the DRV stage of the default sweep at 1.6 h to 3 h on 8 cores against a plan of 10 minutes.
+     - high
+     - The sweep runs in stages (nominal, mismatch, retention), on a 51-step DRV grid, first at the condition with the highest nominal DRV. Its report gives each stage's decks and CPU time.
+     - The first run of the default sweep, whose stage times go into the README. The sweep is not built, so this has not run yet.
+   * - 5
+     - The smallest cell ratio leads the dense set and passes every nominal row, while its read SNM over 40 samples can fall under the limit. The sweep measured it nowhere.
+     - medium
+     - The sweep's mismatch stage measures read SNM over the samples at the conditions of read_snm_mismatch, read from the specification file.
+     - A sweep test that the mismatch stage takes its corners, temperatures and sample count from the specification file. The sweep is not built, so it has not run yet.
+   * - 6
+     - signoff starts post scripts with the python3 on PATH. The system interpreter has no scipy, so a post script that imports it gave no value and failed sign-off, while a run from an active venv passed.
+     - medium
+     - ``make signoff`` and ``.ci/run`` (through ``make test``) put ``.venv/bin`` first on PATH.
+     - tests/test_post_command.py runs the post command line as signoff does. It is being written and has not run yet.
+   * - 7
+     - While a cell has no layout, signoff judges each row on the schematic as ROW/schematic. A locked pending list with whole rows only could not hold such a miss, and CI would fail with no way to list it.
+     - medium
+     - The locked list holds ROW/schematic beside each binding bench row of the retention design.
+     - ``signoff run signoff/retention6t.toml``. The retention design has no configuration yet, so this has not run yet.
+   * - 8
+     - With the wells across the row, the 8x8 tile puts n-diffusion about 16.8 um from an edge strap, beyond the 15 um of LU.2 and LU.3, and most inner p-well stripes get no tap.
+     - medium
+     - The wells run along the rows, each strip shared by two rows mirrored in y, and a tile wider than about 29 um gets a middle strap column.
+     - The drc check of signoff on the tile, which runs Magic's full rules. The tile is not built, so this has not run yet.
+   * - 9
+     - The read-current second method with a 100 fF load timed a 33 ps window, and wordline coupling put its figure 8% low, so the test would fail or its tolerance would be loosened.
+     - medium
+     - A 1 pF load timed from VDD - 20 mV to VDD - 70 mV, with a 2% tolerance.
+     - tests/test_second_methods.py compares the read current with the transient discharge. It is being written and has not run yet.
+   * - 10
+     - A forward-biased p-well at +0.4 V and 125 C turns on every n+ junction of the tile at 0 V, so the tile draws about as much from VNB as one cell's read current, which the plan did not report.
+     - medium
+     - Generated schematics carry as, ad, ps and pd from the drawn diffusion. Each bias figure is reported with the tile's VNB and VPB currents, and forward bias is capped where the p-well current reaches a tenth of one cell's read current at 125 C.
+     - The body-bias study in doc/body_bias.rst and a test that the generated schematics carry as, ad, ps and pd. Neither is built, and neither has run yet.
+   * - 11
+     - The CI budget counted neither the drawn checks on six layouts nor the rebuild of two faulted copies, which left almost no margin under the 60 minutes on 2 cores.
+     - medium
+     - The budget counts both, and the measured time of each check goes into the README. The budget is redone from those figures before the second design is added.
+     - The Sign-off section of the README, timed from ``make signoff``. No layout or bench is built, so no check has been timed yet.

@@ -1,0 +1,100 @@
+# coasize
+
+coasize sizes six-transistor SRAM bitcells for the SKY130 process. It sweeps the pull-up width, the cell ratio and the pull-up ratio, simulates each candidate in ngspice with the kit's sky130_fd_pr models, keeps the candidates that meet the specification and sorts them into a dense set and a fast set. The method is the one in the slides "Automating the design of fast, compact and radiation-hard SRAM cells". From a sizing file coasize writes a cell's schematics and draws its layout with klayout.db.
+
+## Design
+
+The tool is proven on two cells. Each is drawn as a bitcell, a strap cell and an 8x8 tile, and is signed off after extraction.
+
+| Design | Purpose | Sizing file |
+|---|---|---|
+| dense6t | least area that meets the specification | cells/dense6t/sizing.toml |
+| retention6t | data retention at a low supply, with its p-well biased inside a deep n-well tile | not sized yet |
+
+| Cell | Content |
+|---|---|
+| DESIGN_cell | the 6T bitcell, tapless, drawn to abut when mirrored in x and in y |
+| DESIGN_strap | the strap cell with the n-well and p-well taps and the vertical supply straps |
+| DESIGN_tile8x8 | eight rows and eight columns of bitcells between strap columns |
+
+The bitcell has two pull-ups PU0 and PU1, two pull-downs PD0 and PD1 and two access devices PG0 and PG1 around the storage nodes q and qb.
+
+| Port | Direction | Description |
+|---|---|---|
+| BL, BLB | inout | bitlines |
+| WL | input | wordline |
+| VDD, VSS | supply | cell supply and ground |
+| VPB | supply | n-well, the PMOS body |
+| VNB | supply | p-well, the NMOS body |
+
+A sizing file names the design and the kit and gives the widths in um. All devices share one length. The pull-up ratio is PR = WPU / WPG and the cell ratio is CR = WPD / WPG.
+
+| Key | Meaning | dense6t |
+|---|---|---|
+| name | design name | dense6t |
+| kit | kit name, only sky130 | sky130 |
+| [sizing] pullup_width | WPU | 0.42 |
+| [sizing] access_width | WPG | 0.56 |
+| [sizing] pulldown_width | WPD | 1.12 |
+| [sizing] length | length of every device, 0.15 if left out | 0.15 |
+| [sizing] pulldown_flavour | svt (nfet_01v8) or lvt (nfet_01v8_lvt), svt if left out | svt |
+| [sizing] access_flavour | as pulldown_flavour | svt |
+
+So dense6t has PR = 0.75 and CR = 2.0. The kit's rules apply to every sizing: widths and length on the 5 nm grid, no width under 0.42 um and no length under 0.15 um. A sizing file that breaks one of them, lacks a key, holds a key coasize does not know or cannot be read stops coasize with exit code 2 and a message that names the key or the file.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make cells` | makes `.venv`, then for each cells/DESIGN/sizing.toml writes the schematics beside it and the layouts into build/gds and build/lef |
+| `make test` | `make venv`, the unit tests, `make cells` and `make signoff`, in that order |
+
+`make cells` is the main job as the package stands today. The sweep, the selection, the tile and the retention design are not built yet, and signoff/pending lists each open item.
+
+| Target | What it does |
+|---|---|
+| `make venv` | makes `.venv` with the python3 on PATH (3.11 or later, `PYTHON=` picks another) and installs coasize editable with its test and plot extras |
+| `make unit` | pytest in `.venv`, which fails when it collects no test |
+| `make signoff` | `signoff run` on every signoff/*.toml but the limits files, with `.venv/bin` first on PATH and `-j` from `nproc` (`JOBS=` sets it) |
+
+Where python3 is a pyenv shim, `make venv` builds the venv from the interpreter that the shim resolves to, so the venv keeps working with an empty HOME. The schematics in cells/ are committed and are marked as generated on their first line. Everything in build/ is remade.
+
+The two commands of the package take a sizing file.
+
+    .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
+    .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
+
+## Tools
+
+| Tool | Version used here | Used for |
+|---|---|---|
+| Python | 3.11 | coasize with numpy, scipy, pandas, the klayout module, pytest and matplotlib from PyPI |
+| ngspice | 45 | the benches |
+| Magic | 8.3 | DRC and extraction, run by signoff |
+| netgen | 1.5 | LVS, run by signoff |
+| KLayout | 0.30 | the kit's DRC deck, run by signoff |
+| SKY130 kit | sky130A under PDK_ROOT | models and rules |
+| signoff | 1.6c | the sign-off command installed on the machine |
+
+`.ci/run` is the CI script. It installs make and python3-venv from Debian only when they are missing, stops with a message naming any of ngspice, magic, netgen, klayout and signoff that is not on PATH or a kit that is not under PDK_ROOT, runs `make test`, and then prints signoff/pending whether the tests passed or not. Its exit code is that of `make test`.
+
+## Sign-off
+
+`signoff run signoff/dense6t.toml` judges the built views of dense6t. The configuration includes the locked specification signoff/dense6t.limits.toml, from which every limit is read. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make signoff`. The benches' post scripts run with the python3 on PATH, which under `make signoff` is the venv's, since the system interpreter has no scipy.
+
+Wall time of each check of one design, from `make signoff`:
+
+| Check | What it runs | 2 cores, `-j 2` | 8 cores, `-j 8` |
+|---|---|---|---|
+| lock | the project's copies against the locked files | not measured yet | not measured yet |
+| drc | the kit's KLayout deck and Magic's full rules on each layout | not measured yet | not measured yet |
+| lvs | Magic's extraction and netgen against each schematic | not measured yet | not measured yet |
+| pex | extraction with parasitics for the benches | not measured yet | not measured yet |
+| lef | each LEF abstract against its layout | not measured yet | not measured yet |
+| spec | every bench over its corners, temperatures and samples | not measured yet | not measured yet |
+| faults | the planted fault's copy, its rebuild and the row it names | not measured yet | not measured yet |
+| whole run | | not measured yet | not measured yet |
+
+No layout or bench is built yet, so these checks have nothing to time. In a fresh clone on a machine of 8 cores, `.ci/run` took 37 s up to `make cells`, nearly all of it in pip, and the unit tests under 1 s.
