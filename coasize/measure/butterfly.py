@@ -1,0 +1,143 @@
+from collections import OrderedDict
+from pathlib import Path
+
+import numpy as np
+
+MIN_POINTS = 20
+ROOT2 = np.sqrt(2.0)
+
+FILES = {
+    "read": ("read_q.txt", "read_qb.txt"),
+    "hold": ("hold_q.txt", "hold_qb.txt"),
+}
+
+
+class ButterflyError(ValueError):
+    pass
+
+
+def _checked(name, forced, read):
+    forced = np.asarray(forced, dtype=float)
+    read = np.asarray(read, dtype=float)
+    if forced.ndim != 1 or read.ndim != 1:
+        raise ButterflyError(f"{name}: the forced and read voltages must be one-dimensional arrays")
+    if forced.shape != read.shape:
+        raise ButterflyError(f"{name}: {forced.size} forced voltages against {read.size} read voltages")
+    if forced.size < MIN_POINTS:
+        raise ButterflyError(f"{name}: {forced.size} points, fewer than the {MIN_POINTS} needed")
+    if not (np.all(np.isfinite(forced)) and np.all(np.isfinite(read))):
+        raise ButterflyError(f"{name}: the curve holds NaN or infinite values")
+
+    step = np.diff(forced)
+    if np.all(step < 0):
+        forced, read = forced[::-1], read[::-1]
+    elif not np.all(step > 0):
+        raise ButterflyError(f"{name}: the forced voltage is not strictly monotonic")
+    return forced, read
+
+
+def _rotated(name, q, qb):
+    u = (q - qb) / ROOT2
+    v = (q + qb) / ROOT2
+    if u[-1] < u[0]:
+        u, v = u[::-1], v[::-1]
+    if not np.all(np.diff(u) > 0):
+        raise ButterflyError(f"{name}: the curve turns back along the rotated axis, so it is no inverter transfer curve")
+    return u, v
+
+
+def lobes(q_forced, qb_read, qb_forced, q_read):
+    """Sides of the largest squares in the two butterfly lobes, in volts.
+
+    Curve A is qb read with q forced, curve B is q read with qb forced. Turned
+    by 45 degrees into u = (q - qb) / sqrt(2) and v = (q + qb) / sqrt(2), each
+    curve is a function v(u), and the largest square in a lobe has its
+    diagonal along v. Its side is the widest gap in v between the curves
+    within the lobe, divided by sqrt(2) (thesis section 2.3.1, after Seevinck,
+    List and Lohstroh, "Static-noise margin analysis of MOS SRAM cells").
+
+    The curves must cross three times, at both stable points and at the
+    metastable point between them. Force each node a little beyond both rails,
+    or a stable point falls on the end of a curve and its crossing may be lost.
+
+    The first side is that of the lobe of the state q = 0, the second that of
+    q = 1.
+    """
+    q_a, qb_a = _checked("curve A (q forced)", q_forced, qb_read)
+    qb_b, q_b = _checked("curve B (qb forced)", qb_forced, q_read)
+    u_a, v_a = _rotated("curve A (q forced)", q_a, qb_a)
+    u_b, v_b = _rotated("curve B (qb forced)", q_b, qb_b)
+
+    low = max(u_a[0], u_b[0])
+    high = min(u_a[-1], u_b[-1])
+    if not low < high:
+        raise ButterflyError("the two curves do not overlap along the rotated axis")
+
+    # both curves are straight between their points, so the widest gap lies on a point of one of them
+    u = np.union1d(u_a, u_b)
+    u = u[(u >= low) & (u <= high)]
+    gap = np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)
+
+    sign = np.sign(gap)
+    kept = np.nonzero(sign)[0]
+    changes = kept[1:][sign[kept[1:]] != sign[kept[:-1]]]
+    if changes.size != 3:
+        raise ButterflyError(
+            f"the butterfly curves cross {changes.size} times, not 3, so the cell is not bistable at this bias"
+        )
+
+    first, middle, last = changes
+    sides = (
+        np.max(np.abs(gap[first:middle])) / ROOT2,
+        np.max(np.abs(gap[middle:last])) / ROOT2,
+    )
+    return tuple(float(side) for side in sides)
+
+
+def square(q_forced, qb_read, qb_forced, q_read):
+    """Static noise margin: the side of the square in the smaller lobe, in volts."""
+    return min(lobes(q_forced, qb_read, qb_forced, q_read))
+
+
+def read_curve(path):
+    """Columns q and qb of a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: file not found")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise ButterflyError(f"{path}: the file is empty")
+
+    names = lines[0]
+    for name in ("q", "qb"):
+        if names.count(name) != 1:
+            raise ButterflyError(f"{path}: the header {' '.join(names)!r} lacks a single column '{name}'")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise ButterflyError(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ButterflyError(f"{path}: line {number} is not numeric: {' '.join(fields)}") from None
+    if not rows:
+        raise ButterflyError(f"{path}: the file has a header and no data")
+
+    table = np.array(rows)
+    return table[:, names.index("q")], table[:, names.index("qb")]
+
+
+def margin(run_dir, bias):
+    forced_q, forced_qb = (Path(run_dir) / name for name in FILES[bias])
+    q_a, qb_a = read_curve(forced_q)
+    q_b, qb_b = read_curve(forced_qb)
+    try:
+        return square(q_a, qb_a, qb_b, q_b)
+    except ButterflyError as error:
+        raise ButterflyError(f"{forced_q.name} and {forced_qb.name}: {error}") from None
+
+
+def post(run_dir):
+    """Read and hold SNM from the bench's wrdata files in run_dir."""
+    return OrderedDict((f"{bias}_snm", margin(run_dir, bias)) for bias in FILES)

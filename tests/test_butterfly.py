@@ -1,0 +1,163 @@
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from coasize.measure import butterfly
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "butterfly_tt"
+ROOT2 = np.sqrt(2.0)
+
+
+def read_snm_limit():
+    spec = tomllib.loads((ROOT / "signoff" / "dense6t.limits.toml").read_text())
+    return next(row["min"] for row in spec["spec"] if row["name"] == "read_snm")
+
+
+def curves(gap_knots, base_knots=((-1.3, 1.19), (0.0, 1.25), (1.3, 1.19))):
+    """Forced-node curves built in rotated coordinates.
+
+    Curve B lies on the base and curve A on the base plus the gap, both
+    straight between knots, so the widest gap of each lobe falls on a knot
+    and the square's side is known exactly. Every slope in v(u) stays within
+    plus and minus one, so both curves fall as their forced node rises.
+    """
+    knots = sorted({u for u, _ in gap_knots} | {u for u, _ in base_knots})
+
+    def sampled(count):
+        u = np.unique(np.round(np.concatenate([np.linspace(-1.3, 1.3, count), knots]), 9))
+        base = np.interp(u, *zip(*base_knots))
+        return u, base
+
+    u_a, base_a = sampled(261)
+    v_a = base_a + np.interp(u_a, *zip(*gap_knots))
+    u_b, v_b = sampled(199)
+
+    q_forced, qb_read = (u_a + v_a) / ROOT2, (v_a - u_a) / ROOT2
+    q_read, qb_forced = (u_b + v_b) / ROOT2, (v_b - u_b) / ROOT2
+    return q_forced, qb_read, qb_forced[::-1], q_read[::-1]
+
+
+def two_lobes(first, second):
+    return curves([(-1.3, -0.05), (-1.2, 0.0), (-0.6, ROOT2 * first), (0.0, 0.0),
+                   (0.6, -ROOT2 * second), (1.2, 0.0), (1.3, 0.05)])
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_smaller_lobe_in_either_place(first, second):
+    assert butterfly.lobes(*two_lobes(first, second)) == pytest.approx((first, second), abs=1e-9)
+    assert butterfly.square(*two_lobes(first, second)) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_forcing_axis_in_either_direction():
+    q_forced, qb_read, qb_forced, q_read = two_lobes(0.2, 0.3)
+    reversed_curves = (q_forced[::-1], qb_read[::-1], qb_forced, q_read)
+    assert butterfly.square(*reversed_curves) == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [-0.001, 0.001])
+@pytest.mark.parametrize("smaller_first", [True, False])
+def test_just_past_the_read_limit(offset, smaller_first):
+    limit = read_snm_limit()
+    sides = (limit + offset, 0.3) if smaller_first else (0.3, limit + offset)
+    margin = butterfly.square(*two_lobes(*sides))
+    assert margin == pytest.approx(limit + offset, abs=1e-9)
+    assert (margin >= limit) == (offset > 0)
+
+
+def test_one_lobe_is_an_error():
+    one_crossing = curves([(-1.3, -0.05), (-1.2, 0.0), (-0.6, 0.3), (0.0, 0.2),
+                           (0.6, 0.3), (1.2, 0.1), (1.3, 0.05)])
+    with pytest.raises(ValueError, match="cross 1 times, not 3, so the cell is not bistable"):
+        butterfly.square(*one_crossing)
+
+
+def test_curves_that_meet_at_the_stable_points_only_are_an_error():
+    no_tails = curves([(-1.3, 0.0), (-0.6, 0.3), (0.0, 0.0), (0.6, -0.3), (1.3, 0.0)])
+    with pytest.raises(ValueError, match="not 3"):
+        butterfly.square(*no_tails)
+
+
+def test_unconnected_probes_are_an_error():
+    # a forced node that reaches no device reads back the forcing voltage (design review finding 3)
+    sweep = np.linspace(-0.09, 1.89, 200)
+    with pytest.raises(ValueError, match="turns back along the rotated axis"):
+        butterfly.square(sweep, sweep, sweep, sweep)
+    with pytest.raises(ValueError, match="cross 1 times"):
+        butterfly.square(sweep, np.zeros_like(sweep), sweep, np.zeros_like(sweep))
+
+
+def test_nan_is_an_error():
+    q_forced, qb_read, qb_forced, q_read = two_lobes(0.2, 0.3)
+    qb_read[100] = np.nan
+    with pytest.raises(ValueError, match="curve A .* NaN"):
+        butterfly.square(q_forced, qb_read, qb_forced, q_read)
+
+
+def test_too_few_points_is_an_error():
+    q_forced, qb_read, qb_forced, q_read = two_lobes(0.2, 0.3)
+    with pytest.raises(ValueError, match="curve B .* fewer than"):
+        butterfly.square(q_forced, qb_read, qb_forced[::20], q_read[::20])
+
+
+def test_unequal_lengths_are_an_error():
+    q_forced, qb_read, qb_forced, q_read = two_lobes(0.2, 0.3)
+    with pytest.raises(ValueError, match="curve A .* against"):
+        butterfly.square(q_forced, qb_read[:-1], qb_forced, q_read)
+
+
+def test_forcing_axis_that_turns_back_is_an_error():
+    q_forced, qb_read, qb_forced, q_read = two_lobes(0.2, 0.3)
+    q_forced[[50, 51]] = q_forced[[51, 50]]
+    with pytest.raises(ValueError, match="curve A .* not strictly monotonic"):
+        butterfly.square(q_forced, qb_read, qb_forced, q_read)
+
+
+def test_bench_output_gives_both_figures():
+    figures = butterfly.post(CASE)
+    assert list(figures) == ["read_snm", "hold_snm"]
+    assert 0 < figures["read_snm"] < figures["hold_snm"]
+
+
+@pytest.fixture
+def case_copy(tmp_path):
+    return Path(shutil.copytree(CASE, tmp_path / "case"))
+
+
+def test_missing_file_is_an_error(case_copy):
+    (case_copy / "hold_qb.txt").unlink()
+    with pytest.raises(FileNotFoundError, match="hold_qb.txt"):
+        butterfly.post(case_copy)
+
+
+def damage(path, line_number, text):
+    lines = path.read_text().splitlines()
+    lines[line_number] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("name, line_number, text, message", [
+    ("read_q.txt", 40, "-1.0e-02 0.5 garbage", "read_q.txt: line 41 is not numeric"),
+    ("read_qb.txt", 40, "-1.0e-02 0.5", "read_qb.txt: line 41 has 2 fields"),
+    ("hold_q.txt", 0, " v-sweep q qbar", "hold_q.txt: the header .* lacks a single column 'qb'"),
+    ("hold_qb.txt", 300, "1.0e-02 nan 0.2", "hold_q.txt and hold_qb.txt: curve B .* NaN"),
+])
+def test_garbled_file_is_an_error(case_copy, name, line_number, text, message):
+    damage(case_copy / name, line_number, text)
+    with pytest.raises(ValueError, match=message):
+        butterfly.post(case_copy)
+
+
+def test_empty_file_is_an_error(case_copy):
+    (case_copy / "read_qb.txt").write_text("")
+    with pytest.raises(ValueError, match="read_qb.txt: the file is empty"):
+        butterfly.post(case_copy)
+
+
+def test_header_without_data_is_an_error(case_copy):
+    (case_copy / "read_q.txt").write_text(" v-sweep q qb\n")
+    with pytest.raises(ValueError, match="read_q.txt: the file has a header and no data"):
+        butterfly.post(case_copy)
