@@ -104,17 +104,18 @@ def read_curve(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: file not found")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1)]
+    lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise ButterflyError(f"{path}: the file is empty")
 
-    names = lines[0]
+    names = lines[0][1]
     for name in ("q", "qb"):
         if names.count(name) != 1:
             raise ButterflyError(f"{path}: the header {' '.join(names)!r} lacks a single column '{name}'")
 
     rows = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in lines[1:]:
         if len(fields) != len(names):
             raise ButterflyError(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
         try:
