@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from coasize import sizing
+from coasize.layout import build, connectivity
+from coasize.layout.rules import LAYERS
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture()
+def strap():
+    _, layouts = build.make_cells(sizing.load(ROOT / "cells" / "dense6t" / "sizing.toml"))
+    return layouts["strap"]
+
+
+def test_strap_is_clean(strap):
+    assert connectivity.strap_report(*strap) == []
+
+
+def test_wordline_shorted_to_supply_is_found(strap):
+    layout, cell = strap
+    cell.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(0, 1500, 100, 2500))
+    problems = connectivity.strap_report(layout, cell)
+    assert any("VDD and WL are shorted" in problem for problem in problems)
+
+
+def test_tap_without_contact_is_found(strap):
+    layout, cell = strap
+    cell.shapes(layout.layer(*LAYERS["mcon"])).clear()
+    problems = connectivity.strap_report(layout, cell)
+    assert sum("is on no net" in problem for problem in problems) == 2
+
+
+def test_strap_without_via_floats(strap):
+    layout, cell = strap
+    cell.shapes(layout.layer(*LAYERS["via"])).clear()
+    assert any("floats" in problem for problem in connectivity.strap_report(layout, cell))
+
+
+def test_strap_without_taps_is_found(strap):
+    layout, cell = strap
+    cell.shapes(layout.layer(*LAYERS["tap"])).clear()
+    assert any("no tap" in problem for problem in connectivity.strap_report(layout, cell))
+
+
+def test_built_strap_from_gds(tmp_path):
+    build.write_cells(sizing.load(ROOT / "cells" / "dense6t" / "sizing.toml"), tmp_path / "gds", tmp_path / "lef")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "dense6t_strap.gds"))
+    assert connectivity.strap_report(layout, layout.top_cell()) == []
