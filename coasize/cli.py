@@ -21,6 +21,12 @@ def command_layout(args):
         print(f"wrote {path}")
 
 
+def command_picture(args):
+    from coasize.layout import picture
+
+    print(f"wrote {picture.write_png(args.gds, args.png)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coasize", description="Sizing of 6T SRAM bitcells for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -36,10 +42,15 @@ def main(argv=None):
     layout_parser.add_argument("--lef", default="build/lef")
     layout_parser.set_defaults(run=command_layout)
 
+    picture_parser = commands.add_parser("picture", help="draw a layout into a PNG with the kit's colours")
+    picture_parser.add_argument("gds")
+    picture_parser.add_argument("png")
+    picture_parser.set_defaults(run=command_picture)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizing_module.SizingError, LayoutError) as error:
+    except (sizing_module.SizingError, LayoutError, FileNotFoundError) as error:
         print(f"coasize: {error}", file=sys.stderr)
         return 2
     return 0
