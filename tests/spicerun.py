@@ -1,0 +1,105 @@
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from coasize import kit  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "dense6t.limits.toml"
+SCHEMATIC = ROOT / "cells" / "dense6t" / "dense6t_cell.spice"
+SIZING = ROOT / "cells" / "dense6t" / "sizing.toml"
+BENCHES = ROOT / "benches" / "dense6t"
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def limits():
+    return tomllib.loads(LIMITS.read_text())
+
+
+def limit_figures(bench):
+    """Names that the limits file expects the bench to print."""
+    return {row["figure"].split(".", 1)[1] for row in limits()["spec"] if row["figure"].startswith(f"{bench}.")}
+
+
+def supply(process):
+    for corner in limits()["corner"]:
+        if corner["process"] == process:
+            return corner["vdd"]
+    raise KeyError(f"{LIMITS}: no corner of process {process!r}")
+
+
+def header(process, temp):
+    """What signoff puts in front of a bench: models, cell, supply and temperature."""
+    return [
+        f".lib {kit.model_library()} {process}",
+        f".include {SCHEMATIC}",
+        f".param vdd={supply(process)}",
+        f".temp {temp}",
+    ]
+
+
+def run(text, run_dir, process, temp):
+    """Runs a deck, title line first, with the header after the title. Returns the printed figures."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    title, *body = text.splitlines()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "run.sp").write_text("\n".join([title, *header(process, temp), *body]) + "\n")
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SpiceError(f"ngspice failed in {run_dir} (exit code {result.returncode}): {' | '.join(errors[:5]) or log[-800:]}")
+
+    figures = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def bench(name, run_dir, process, temp):
+    return run((BENCHES / f"{name}.sp").read_text(), run_dir, process, temp)
+
+
+def make_case(name, case_dir, process="tt", temp=27):
+    """Runs a bench and keeps the wrdata files that it wrote, for the post tests."""
+    case_dir = Path(case_dir)
+    case_dir.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as scratch:
+        bench(name, scratch, process, temp)
+        written = sorted(Path(scratch).glob("*.txt"))
+        if not written:
+            raise SpiceError(f"bench {name} wrote no wrdata files")
+        for path in written:
+            shutil.copy(path, case_dir / path.name)
+    relative = case_dir.resolve().relative_to(ROOT)
+    (case_dir / "README.md").write_text(
+        f"The .txt files here were written by ngspice running benches/dense6t/{name}.sp on the schematic "
+        f"at {process} and {temp} C, through `python3 tests/spicerun.py {name} {relative} {process} {temp}`.\n"
+    )
+    return [case_dir / path.name for path in written]
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (3, 5):
+        print("usage: python3 tests/spicerun.py BENCH CASE_DIR [PROCESS TEMP]", file=sys.stderr)
+        sys.exit(2)
+    process, temp = (sys.argv[3], sys.argv[4]) if len(sys.argv) == 5 else ("tt", 27)
+    for path in make_case(sys.argv[1], sys.argv[2], process, temp):
+        print(f"wrote {path}")

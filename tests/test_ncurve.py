@@ -1,0 +1,167 @@
+import numpy as np
+import pytest
+
+from coasize.measure import ncurve, wrdata
+from spicerun import limits
+
+STEP = 1e-3
+
+
+def curve(knots):
+    """Piecewise-linear current through (volts, amperes) knots, on a 1 mV grid."""
+    points, currents = zip(*knots)
+    voltage = np.round(np.arange(0, points[-1] + STEP / 2, STEP), 6)
+    return voltage, np.interp(voltage, points, currents)
+
+
+def read_curve(low=0.15, peak=400e-6, trip=0.8, trough=30e-6, high=1.8):
+    return curve([(0, -250e-6), (low, 0), ((low + trip) / 2, peak), (trip, 0), ((trip + high) / 2, -trough), (high, 0), (high + 0.02, 2e-6)])
+
+
+def write_file(folder, voltage, current, header="v-sweep v(xdut.q) current_into_q"):
+    lines = [header] + [f"{v:.8e} {v:.8e} {i:.8e}" for v, i in zip(voltage, current)]
+    (folder / ncurve.VECTOR_FILE).write_text("\n".join(lines) + "\n")
+
+
+def test_figures_of_a_read_curve():
+    result = ncurve.analyse(*read_curve())
+
+    assert result.crossings == pytest.approx((0.15, 0.8, 1.8), abs=1e-9)
+    assert result.static_voltage_noise_margin == pytest.approx(0.65, abs=1e-9)
+    assert result.write_trip_voltage == pytest.approx(1.0, abs=1e-9)
+    assert result.static_current_noise_margin == pytest.approx(400e-6, rel=1e-9)
+    assert result.write_trip_current == pytest.approx(30e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("peak, trough", [(400e-6, 30e-6), (30e-6, 400e-6)])
+def test_unequal_lobes_in_both_orders(peak, trough):
+    result = ncurve.analyse(*read_curve(peak=peak, trough=trough))
+
+    assert result.static_current_noise_margin == pytest.approx(peak, rel=1e-9)
+    assert result.write_trip_current == pytest.approx(trough, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, trip", [(0.1, 0.9), (0.4, 0.6)])
+def test_unequal_voltage_spans_in_both_orders(low, trip):
+    result = ncurve.analyse(*read_curve(low=low, trip=trip))
+
+    assert result.static_voltage_noise_margin == pytest.approx(trip - low, abs=1e-9)
+    assert result.write_trip_voltage == pytest.approx(1.8 - trip, abs=1e-9)
+
+
+def test_the_ncurve_rows_have_no_limit_to_step_past():
+    rows = [row for row in limits()["spec"] if row["figure"].startswith("ncurve.")]
+
+    assert rows, "the limits file has no ncurve row"
+    for row in rows:
+        assert row.get("stretch") and "min" not in row and "max" not in row, (
+            f"row {row['name']} now has a limit, so the N-curve tests need a case just past it"
+        )
+
+
+def test_one_crossing_fails():
+    voltage, current = curve([(0, -250e-6), (0.9, 0), (1.82, 100e-6)])
+
+    with pytest.raises(ncurve.NCurveError, match="crosses zero 1 times"):
+        ncurve.analyse(voltage, current)
+
+
+def test_two_crossings_fail():
+    voltage, current = curve([(0, -250e-6), (0.15, 0), (0.5, 400e-6), (0.8, 0), (1.3, -30e-6), (1.82, -1e-9)])
+
+    with pytest.raises(ncurve.NCurveError, match="crosses zero 2 times"):
+        ncurve.analyse(voltage, current)
+
+
+def test_five_crossings_fail():
+    voltage, current = curve([(0, -250e-6), (0.1, 0), (0.2, 1e-6), (0.3, 0), (0.4, -1e-6), (0.5, 0),
+                              (0.6, 1e-6), (0.8, 0), (1.3, -30e-6), (1.8, 0), (1.82, 1e-6)])
+
+    with pytest.raises(ncurve.NCurveError, match="crosses zero 5 times"):
+        ncurve.analyse(voltage, current)
+
+
+def test_curve_that_starts_positive_fails():
+    voltage, current = read_curve()
+
+    with pytest.raises(ncurve.NCurveError, match="not negative"):
+        ncurve.analyse(voltage, -current)
+
+
+def test_nan_fails():
+    voltage, current = read_curve()
+    current[500] = np.nan
+
+    with pytest.raises(ncurve.NCurveError, match="NaN"):
+        ncurve.analyse(voltage, current)
+
+
+def test_too_few_points_fail():
+    with pytest.raises(ncurve.NCurveError, match="at least"):
+        ncurve.analyse([0.0, 0.9, 1.8], [-1e-4, 1e-4, -1e-5])
+
+
+def test_falling_voltage_fails():
+    voltage, current = read_curve()
+
+    with pytest.raises(ncurve.NCurveError, match="does not rise"):
+        ncurve.analyse(voltage[::-1], current[::-1])
+
+
+def test_post_reads_the_vector_file(tmp_path):
+    write_file(tmp_path, *read_curve())
+    figures = ncurve.post(tmp_path)
+
+    assert list(figures) == ["write_trip_current", "static_voltage_noise_margin", "static_current_noise_margin", "write_trip_voltage"]
+    assert figures["write_trip_current"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["static_current_noise_margin"] == pytest.approx(400.0, rel=1e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(wrdata.VectorFileError, match="ncurve.txt: file not found"):
+        ncurve.post(tmp_path)
+
+
+def test_wrong_columns_fail(tmp_path):
+    write_file(tmp_path, *read_curve(), header="v-sweep v(xdut.qb) current_into_q")
+
+    with pytest.raises(wrdata.VectorFileError, match="columns are"):
+        ncurve.post(tmp_path)
+
+
+def test_garbled_number_fails(tmp_path):
+    write_file(tmp_path, *read_curve())
+    path = tmp_path / ncurve.VECTOR_FILE
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(wrdata.VectorFileError, match=":101: not a number"):
+        ncurve.post(tmp_path)
+
+
+def test_short_row_fails(tmp_path):
+    write_file(tmp_path, *read_curve())
+    path = tmp_path / ncurve.VECTOR_FILE
+    path.write_text(path.read_text() + "1.0 2.0\n")
+
+    with pytest.raises(wrdata.VectorFileError, match="2 fields where the header has 3"):
+        ncurve.post(tmp_path)
+
+
+def test_nan_in_file_fails(tmp_path):
+    write_file(tmp_path, *read_curve())
+    path = tmp_path / ncurve.VECTOR_FILE
+    lines = path.read_text().splitlines()
+    lines[50] = "5.0e-02 5.0e-02 nan"
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(wrdata.VectorFileError, match="not finite"):
+        ncurve.post(tmp_path)
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / ncurve.VECTOR_FILE).write_text("")
+
+    with pytest.raises(wrdata.VectorFileError, match="empty"):
+        ncurve.post(tmp_path)
