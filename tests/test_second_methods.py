@@ -2,7 +2,7 @@ import pytest
 
 from coasize import sizing
 from coasize.measure import ncurve, write
-from spicerun import SIZING, bench, limit_figures, run, supply
+from spicerun import BENCHES, SIZING, bench, limit_figures, run, supply
 
 WRITE_OFFSET = 0.02
 READ_TOLERANCE = 0.02
@@ -10,6 +10,7 @@ PULLUP_TOLERANCE = 0.01
 INJECTION_STEP = 0.02
 LEAKAGE_TOLERANCE = 0.02
 BITLINE_LOAD = 1e-12
+FLOOR_TOLERANCE = 0.005
 
 
 @pytest.fixture(scope="module")
@@ -177,3 +178,14 @@ def test_leakage_by_transient_hold(typical, tmp_path):
     assert held == pytest.approx(dc_figure, rel=LEAKAGE_TOLERANCE), (
         f"supply current after 1 us of hold is {held:.3f} pA against {dc_figure:.3f} pA from the DC bench"
     )
+
+
+def test_leakage_does_not_rest_on_the_solver_floor(typical, tmp_path):
+    options = ".option gmin=1e-18 abstol=1e-18"
+    text = (BENCHES / "currents.sp").read_text()
+    assert options in text, f"the currents bench no longer sets {options}"
+    lower = run(text.replace(options, ".option gmin=1e-19 abstol=1e-19"), tmp_path, "tt", 27)["leakage"]
+    dc_figure = typical["currents"]["leakage"]
+
+    print(f"standby leakage at tt 27 C: {dc_figure:.4f} pA, with gmin and abstol ten times lower {lower:.4f} pA")
+    assert lower == pytest.approx(dc_figure, rel=FLOOR_TOLERANCE)
