@@ -49,8 +49,8 @@ def header(process, temp):
     ]
 
 
-def run(text, run_dir, process, temp):
-    """Runs a deck, title line first, with the header after the title. Returns the printed figures."""
+def start(text, run_dir, process, temp):
+    """Starts a deck, title line first, with the header after the title."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice is not on PATH")
@@ -58,12 +58,19 @@ def run(text, run_dir, process, temp):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "run.sp").write_text("\n".join([title, *header(process, temp), *body]) + "\n")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run_dir / "run.log").write_text(log)
+    with open(run_dir / "run.log", "w") as log:
+        process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    return process, run_dir
+
+
+def finish(started):
+    """Waits for a run and returns its printed figures. An exit code or an error line fails it."""
+    process, run_dir = started
+    code = process.wait()
+    log = (run_dir / "run.log").read_text(errors="replace")
     errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise SpiceError(f"ngspice failed in {run_dir} (exit code {result.returncode}): {' | '.join(errors[:5]) or log[-800:]}")
+    if code != 0 or errors:
+        raise SpiceError(f"ngspice failed in {run_dir} (exit code {code}): {' | '.join(errors[:5]) or log[-800:]}")
 
     figures = {}
     for line in log.splitlines():
@@ -71,6 +78,10 @@ def run(text, run_dir, process, temp):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def run(text, run_dir, process, temp):
+    return finish(start(text, run_dir, process, temp))
 
 
 def bench(name, run_dir, process, temp):

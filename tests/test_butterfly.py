@@ -129,7 +129,7 @@ def case_copy(tmp_path):
 
 def test_missing_file_is_an_error(case_copy):
     (case_copy / "hold_qb.txt").unlink()
-    with pytest.raises(FileNotFoundError, match="hold_qb.txt"):
+    with pytest.raises(ValueError, match="hold_qb.txt"):
         butterfly.post(case_copy)
 
 
@@ -140,10 +140,10 @@ def damage(path, line_number, text):
 
 
 @pytest.mark.parametrize("name, line_number, text, message", [
-    ("read_q.txt", 40, "-1.0e-02 0.5 garbage", "read_q.txt: line 41 is not numeric"),
-    ("read_qb.txt", 40, "-1.0e-02 0.5", "read_qb.txt: line 41 has 2 fields"),
-    ("hold_q.txt", 0, " v-sweep q qbar", "hold_q.txt: the header .* lacks a single column 'qb'"),
-    ("hold_qb.txt", 300, "1.0e-02 nan 0.2", "hold_q.txt and hold_qb.txt: curve B .* NaN"),
+    ("read_q.txt", 40, "-1.0e-02 0.5 garbage", "read_q.txt:41: not a number"),
+    ("read_qb.txt", 40, "-1.0e-02 0.5", "read_qb.txt:41: 2 fields"),
+    ("hold_q.txt", 0, " v-sweep q qbar", "hold_q.txt: columns are .* expected a scale and then \\['q', 'qb'\\]"),
+    ("hold_qb.txt", 300, "1.0e-02 nan 0.2", "hold_qb.txt:301: value is not finite"),
 ])
 def test_garbled_file_is_an_error(case_copy, name, line_number, text, message):
     damage(case_copy / name, line_number, text)
@@ -153,11 +153,11 @@ def test_garbled_file_is_an_error(case_copy, name, line_number, text, message):
 
 def test_empty_file_is_an_error(case_copy):
     (case_copy / "read_qb.txt").write_text("")
-    with pytest.raises(ValueError, match="read_qb.txt: the file is empty"):
+    with pytest.raises(ValueError, match="read_qb.txt: file is empty"):
         butterfly.post(case_copy)
 
 
 def test_header_without_data_is_an_error(case_copy):
     (case_copy / "read_q.txt").write_text(" v-sweep q qb\n")
-    with pytest.raises(ValueError, match="read_q.txt: the file has a header and no data"):
+    with pytest.raises(ValueError, match="read_q.txt: 0 rows"):
         butterfly.post(case_copy)

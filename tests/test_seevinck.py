@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import kitdeck
+import spicerun
 from coasize.measure import butterfly
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,10 +29,11 @@ def crossings(path):
 def runs(tmp_path_factory):
     # both decks at tt and 27 C, side by side on two cores
     folder = tmp_path_factory.mktemp("seevinck")
-    bench = kitdeck.start(BENCH, folder / "bench")
-    seevinck = kitdeck.start(SEEVINCK, folder / "seevinck")
-    kitdeck.finish(bench)
-    return folder / "bench", folder / "seevinck", kitdeck.finish(seevinck)
+    bench = spicerun.start(BENCH.read_text(), folder / "bench", "tt", 27)
+    seevinck = spicerun.start(SEEVINCK.read_text(), folder / "seevinck", "tt", 27)
+    spicerun.finish(bench)
+    spicerun.finish(seevinck)
+    return folder / "bench", folder / "seevinck", (folder / "seevinck" / "run.log").read_text()
 
 
 @pytest.mark.parametrize("bias", ["read", "hold"])

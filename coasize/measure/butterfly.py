@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from coasize.measure import wrdata
+
 MIN_POINTS = 20
 ROOT2 = np.sqrt(2.0)
 
@@ -101,32 +103,8 @@ def square(q_forced, qb_read, qb_forced, q_read):
 
 def read_curve(path):
     """Columns q and qb of a wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: file not found")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise ButterflyError(f"{path}: the file is empty")
-
-    names = lines[0][1]
-    for name in ("q", "qb"):
-        if names.count(name) != 1:
-            raise ButterflyError(f"{path}: the header {' '.join(names)!r} lacks a single column '{name}'")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise ButterflyError(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ButterflyError(f"{path}: line {number} is not numeric: {' '.join(fields)}") from None
-    if not rows:
-        raise ButterflyError(f"{path}: the file has a header and no data")
-
-    table = np.array(rows)
-    return table[:, names.index("q")], table[:, names.index("qb")]
+    columns = wrdata.read(path, ["q", "qb"])
+    return columns["q"], columns["qb"]
 
 
 def margin(run_dir, bias):
