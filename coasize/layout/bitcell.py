@@ -134,7 +134,6 @@ def draw_cell(painter, plan):
 
     # wells and implants
     p.box("nwell", 0, plan.nwell_bottom, w, h)
-    p.box("pwell", 0, 0, w, plan.nwell_bottom)
     p.box("nsdm", 0, 0, w, plan.implant_y)
     p.box("psdm", 0, plan.implant_y, w, plan.p_top + R["nsd.5a"])
     _draw_lvtn(p, plan)
@@ -243,7 +242,6 @@ def draw_strap(painter, plan):
     middle = w / 2
 
     p.box("nwell", 0, plan.nwell_bottom, w, h)
-    p.box("pwell", 0, 0, w, plan.nwell_bottom)
     tap_height = TAP_REACH - R["difftap.3"] / 2
     p.box("psdm", 0, 0, w, TAP_REACH + R["nsd.5a"])
     p.box("nsdm", 0, h - R["difftap.10"] - tap_height - R["nsd.5a"], w, h)

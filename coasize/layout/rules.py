@@ -5,7 +5,6 @@ LAYERS = {
     "nwell": (64, 20),
     "nwell.label": (64, 5),
     "nwell.pin": (64, 16),
-    "pwell": (64, 44),
     "pwell.label": (64, 59),
     "pwell.pin": (122, 16),
     "diff": (65, 20),
