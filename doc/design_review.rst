@@ -16,17 +16,17 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The hold N-curve of a CR = 2 cell at ss and -40 C gave a different count of zero crossings for each setting of gmin and abstol, since near the DRV the channel currents lie below the current through gmin. The DRV moved by 0.2 V to 0.3 V across its limit.
      - high
      - Retention decks set ``gmin=1e-18 abstol=1e-18``. DRV comes from the smaller lobe of the hold butterfly on a 10 mV grid, with the N-curve crossing count as its second method.
-     - A test that the DRV moves by less than 5 mV when both options drop tenfold, and a 10 ms transient hold at ss and -40 C. Neither is written, and neither has run yet, since DRV is not built.
+     - For the standby leakage, which rests on the same currents, tests/test_second_methods.py::test_leakage_does_not_rest_on_the_solver_floor ran and passes: at tt and 27 C the leakage stays at 14.970 pA when gmin and abstol drop tenfold, against 23.97 pA with the default options. The DRV test (DRV moving by less than 5 mV when both options drop tenfold) and the transient hold are not written, since DRV is not built.
    * - 2
      - The planted fault (pull-down shrunk to the access width) was aimed at the nominal read SNM row, which such a cell still meets, so the faults check could never catch it.
      - high
      - The fault entry names ``spec:read_snm_mismatch``, and the budget prices its 80 runs, rebuild and extraction.
-     - The faults check of ``signoff run signoff/dense6t.toml``, once signoff/dense6t.toml holds the ``[[fault]]`` entry. It holds none yet, so this has not run yet.
+     - The faults check of ``signoff run signoff/dense6t.toml`` ran with the entry ``pulldown_to_access``. The faulted copy read 0.0773 V at sf, 125 C, sample 40 against the 0.12 V limit, with 3 of 80 samples under it, so the fault is caught.
    * - 3
      - The fault redraws the cell, and signoff keeps only the nets labelled in the top cell. The benches' probes on ``xdut.q`` and ``xdut.qb`` then reach floating nodes, so the butterfly collapses and the row reads zero or the post script crashes.
      - high
      - The generator labels q and qb in the bitcell. A butterfly with fewer than three crossings where the cell must be bistable is an error.
-     - tests/test_layout.py reads both labels from the built GDS, and tests/test_butterfly.py checks the error on fewer than three crossings. Both are being written and have not run yet.
+     - tests/test_layout.py::test_storage_node_labels_in_gds reads both labels on li from the built GDS, and tests/test_butterfly.py (test_one_lobe_is_an_error, test_unconnected_probes_are_an_error) checks the error where the curves do not cross three times. Both ran and pass, and the faulted copy of the faults check gave real figures on every sample.
    * - 4
      - A 40-instance DRV deck with 151 supply steps took 12.6 s to 18.8 s, which put the DRV stage of the default sweep at 1.6 h to 3 h on 8 cores against a plan of 10 minutes.
      - high
@@ -41,7 +41,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - signoff starts post scripts with the python3 on PATH. The system interpreter has no scipy, so a post script that imports it gave no value and failed sign-off, while a run from an active venv passed.
      - medium
      - ``make signoff`` and ``.ci/run`` (through ``make test``) put ``.venv/bin`` first on PATH.
-     - tests/test_post_command.py runs the post command line as signoff does. It is being written and has not run yet.
+     - tests/test_post_command.py and tests/test_post_figures.py run ``python3 -m coasize.post KIND`` from the project's root with the venv first on PATH, as signoff starts it, on committed bench output. Both ran and pass.
    * - 7
      - While a cell has no layout, signoff judges each row on the schematic as ROW/schematic. A locked pending list with whole rows only could not hold such a miss, and CI would fail with no way to list it.
      - medium
@@ -56,12 +56,12 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The read-current second method with a 100 fF load timed a 33 ps window, and wordline coupling put its figure 8% low, so the test would fail or its tolerance would be loosened.
      - medium
      - A 1 pF load timed from VDD - 20 mV to VDD - 70 mV, with a 2% tolerance.
-     - tests/test_second_methods.py compares the read current with the transient discharge. It is being written and has not run yet.
+     - tests/test_second_methods.py::test_read_current_by_bitline_discharge ran and passes. At ss and 125 C the discharge of 1 pF gave 139.155 uA against 139.765 uA from the DC bench, 0.44% apart.
    * - 10
      - A forward-biased p-well at +0.4 V and 125 C turns on every n+ junction of the tile at 0 V, so the tile draws about as much from VNB as one cell's read current, which the plan did not report.
      - medium
      - Generated schematics carry as, ad, ps and pd from the drawn diffusion. Each bias figure is reported with the tile's VNB and VPB currents, and forward bias is capped where the p-well current reaches a tenth of one cell's read current at 125 C.
-     - The body-bias study in doc/body_bias.rst and a test that the generated schematics carry as, ad, ps and pd. Neither is built, and neither has run yet.
+     - tests/test_netlist.py checks that the generated schematic gives every device its w, l, ad, as, pd and ps, and it passes. The body-bias study in doc/body_bias.rst, with the tile's well currents, is not built and has not run.
    * - 11
      - The CI budget counted neither the drawn checks on six layouts nor the rebuild of two faulted copies, which left almost no margin under the 60 minutes on 2 cores.
      - medium
