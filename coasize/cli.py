@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from coasize import netlist
+from coasize import datasheet, netlist
 from coasize import sizing as sizing_module
 from coasize.layout import build
 from coasize.layout.bitcell import LayoutError
@@ -27,6 +27,10 @@ def command_picture(args):
     print(f"wrote {picture.write_png(args.gds, args.png)}")
 
 
+def command_datasheet(args):
+    print(f"wrote {datasheet.write(args.values, args.out, args.run_text)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coasize", description="Sizing of 6T SRAM bitcells for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,10 +51,17 @@ def main(argv=None):
     picture_parser.add_argument("png")
     picture_parser.set_defaults(run=command_picture)
 
+    datasheet_parser = commands.add_parser("datasheet", help="write the datasheet tables from signoff's values.csv")
+    datasheet_parser.add_argument("values", metavar="VALUES_CSV", help="signoff's spec/values.csv")
+    datasheet_parser.add_argument("out", metavar="OUT_RST", help="reStructuredText file to write")
+    datasheet_parser.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
+                                  help="the sign-off run that made the values, named in the output")
+    datasheet_parser.set_defaults(run=command_datasheet)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizing_module.SizingError, LayoutError, FileNotFoundError) as error:
+    except (sizing_module.SizingError, LayoutError, datasheet.DatasheetError, FileNotFoundError) as error:
         print(f"coasize: {error}", file=sys.stderr)
         return 2
     return 0

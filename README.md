@@ -66,6 +66,8 @@ The two commands of the package take a sizing file.
     .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
     .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
 
+`coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables of a datasheet from the spec/values.csv of a sign-off run, naming the run TEXT. doc/dense6t.rst is the datasheet of dense6t.
+
 ## Tools
 
 | Tool | Version used here | Used for |
