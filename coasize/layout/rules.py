@@ -1,6 +1,3 @@
-# Values in um from the kit's KLayout deck (sky130A_mr.drc) and Magic tech file (sky130A.tech),
-# each under the rule name that those decks print.
-
 LAYERS = {
     "nwell": (64, 20),
     "nwell.label": (64, 5),
@@ -29,6 +26,7 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
+# um, named as the kit's KLayout deck and Magic tech file name them
 RULES = {
     "difftap.1": 0.15,   # diff and tap width
     "difftap.3": 0.27,   # diff and tap spacing
