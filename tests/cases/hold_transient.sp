@@ -20,12 +20,15 @@ let state_150 = v(x150.q) - v(x150.qb)
 let state_160 = v(x160.q) - v(x160.qb)
 let state_180 = v(x180.q) - v(x180.qb)
 meas tran state_150_10ms find state_150 at=10m
+meas tran state_150_100ms find state_150 at=100m
 meas tran state_150_1s find state_150 at=1
 meas tran state_150_10s find state_150 at=10
 meas tran state_160_10ms find state_160 at=10m
+meas tran state_160_100ms find state_160 at=100m
 meas tran state_160_1s find state_160 at=1
 meas tran state_160_10s find state_160 at=10
 meas tran state_180_10ms find state_180 at=10m
+meas tran state_180_100ms find state_180 at=100m
 meas tran state_180_1s find state_180 at=1
 meas tran state_180_10s find state_180 at=10
 .endc

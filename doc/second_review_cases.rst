@@ -1,0 +1,200 @@
+Second review cases
+===================
+
+The second review of the plan (issue 6) raised three cases from the plan and the specification alone. Each was then run in the shortest form that could show it, on the preliminary ``dense6t_cell`` schematic (WPU 0.42 um, WPG 0.56 um, WPD 1.12 um, all svt, CR = 2). All three held for the plan, two of them with a corrected detail. The rows below continue the table of doc/design_review.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 27 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The idle forcing resistor of 1 TOhm loads the free storage node with 1 pS, as much as the default gmin. At ss and -40 C it raised the hold-butterfly DRV of the dense cell from 167 mV to 218 mV with its source at ground, to 286 mV with it at VDD, and with the source following the forced node, as the butterfly bench has it, the butterfly had one crossing up to 0.32 V and five up to 0.41 V. Dropping gmin and abstol tenfold moved none of these by more than 5 uV, so the planned tenfold test could not see the fault. A 10 ms hold kept more than half the supply across a cell 17 mV below the DRV, so the transient check could not fail.
+     - high
+     - Retention decks put 1e18 Ohm in series with the idle source, in the butterfly and the N-curve alike, and the tenfold test raises that resistance tenfold as well. The transient second method holds for 1 s and adds a cell 10 mV below the DRV that must lose its state.
+     - tests/test_forcing_resistor.py with tests/cases/hold_butterfly_idle.sp and tests/cases/hold_transient.sp, which keep the failing figures and check that 1e18 Ohm is converged. The DRV bench is not built, so its own tenfold test and transient have not run yet.
+   * - 13
+     - The budget priced a run at 4.5 s, while a one-cell run with the kit's library took 6.5 s to 7.7 s here, and it left out the post script that starts after about 530 runs of each design. Recounted, sign-off of both designs needs about 79 minutes on 2 cores before installation, tests and builds. The bisection fallback only shortens the 51-step sweep, which is 0.4 s to 0.6 s of each DRV run, so it saves about 2.4 CPU minutes per design.
+     - medium
+     - The budget counts the measured load and post start-up of every run. The fallback cuts load time instead: a library file holding only the corner in use loaded in 0.5 s and gave the same operating point to seven digits.
+     - The timed runs of the CI budget section below. The DRV bench and the second design are not built, so the full budget has not been timed.
+   * - 14
+     - The plan lets VNB reach -1.0 V at a 0.5 V retention supply and return to 0 V for reads at 1.8 V, with no order between the two. Raising VDD before VNB returns, lowering VNB before VDD on entry, or leaving the bitlines precharged to 1.8 V in retention puts 2.8 V between a storage node or bitline and the p-well.
+     - medium
+     - The 1.95 V limit binds VDD, BL, BLB and WL against VNB at all times. VNB moves only while those pins are low, and the bitlines follow the cell supply down.
+     - The body-bias study, whose description takes the rule below. It is not built, so nothing has run yet.
+
+Resolution
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 80
+
+   * - No.
+     - Status
+     - Notes
+   * - 12
+     - not built yet
+     - The case holds. Its rule goes into the DRV description, and the reason of the drv pending rows can name it. The built butterfly bench uses 1 TOhm with its idle source following the forced node. A copy of tests/cases/hold_butterfly_idle.sp at 1.8 V moved the free node by at most 0.6 uV against an open node under hold bias at ss and -40 C, for each of the three idle sources, so the hold SNM there is not affected. Read bias was not run. The review's claim that an idle source at VDD lets a bad cell pass did not show at this corner, since that source raised the DRV as well.
+   * - 13
+     - not built yet
+     - The case holds, and the overrun is larger than the review's 57 minutes because the load measured here is longer. The sweep of one DRV run costs 0.4 s to 0.6 s, not 0.1 s, which still leaves bisection far short. The fallback and the recounted budget go into the Budgets description before the second design is added.
+   * - 14
+     - not built yet
+     - The case holds as stated. The rule goes into the body-bias description and stands under the body_bias pending row.
+
+Idle forcing resistor
+---------------------
+
+One run of tests/cases/hold_butterfly_idle.sp sweeps the forced node as a fraction of VDD from -0.05 to 1.05 in steps of 0.01, and VDD from 0.15 V to 0.45 V in steps of 10 mV, at ss, -40 C, ``gmin=1e-18 abstol=1e-18``. Each setting of the idle resistor has its own pair of half cells and its own N-curve instance, so every setting sees the same sweep. The DRV is the lowest step from which both lobes stay open, interpolated to a zero square from the two lowest open steps. The idle source sits at ground, at VDD, or on the forced node (tracking).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18 16
+
+   * - Idle resistor and source
+     - DRV
+     - Hold square at 0.40 V
+     - N-curve three crossings from
+     - Tenfold gmin and abstol
+   * - none
+     - 167.4 mV
+     - 150.5 mV
+     - 0.17 V
+     - 4 uV
+   * - 1e12 Ohm, ground
+     - 218.2 mV
+     - 120.5 mV
+     - 0.26 V
+     - 0.06 uV
+   * - 1e12 Ohm, VDD
+     - 286.0 mV
+     - 83.6 mV
+     - 0.31 V
+     - 1 uV
+   * - 1e12 Ohm, tracking
+     - none, 5 crossings from 0.33 V to 0.41 V
+     - 5 crossings
+     - 0.25 V, 5 crossings from 0.31 V to 0.37 V
+     - undecided
+   * - 1e13 Ohm, ground
+     - 179.2 mV
+     - 144.5 mV
+     - not run
+     - 0.1 uV
+   * - 1e13 Ohm, tracking
+     - 205.2 mV
+     - 134.3 mV
+     - not run
+     - 1 uV
+   * - 1e18 Ohm, each source
+     - 167.4 mV
+     - 150.5 mV
+     - 0.17 V
+     - 4 uV
+
+With 1e13 Ohm to VDD the butterfly showed five crossings at 0.24 V and 0.25 V. Raising the idle resistor from 1e18 Ohm to 1e19 Ohm moved the free node's curve by at most 11 uV at 0.18 V and 0.40 V for every source, while the step from 1e12 Ohm to 1e13 Ohm moved it by 95 mV to 279 mV. The table's last column is the shift of the DRV when both options drop to 1e-19.
+
+One run of tests/cases/hold_transient.sp starts three cells at Q = VDD, QB = 0 and holds them for 10 s at ss and -40 C with the same options.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - VDD
+     - Against DRV
+     - Q - QB at 10 ms
+     - at 100 ms
+     - at 1 s
+     - at 10 s
+   * - 0.15 V
+     - 17 mV below
+     - 96.0 mV
+     - 4.0 mV
+     - 1.7 uV
+     - 1.6 uV
+   * - 0.16 V
+     - 7 mV below
+     - 109.3 mV
+     - 28.3 mV
+     - 1.5 uV
+     - 1.6 uV
+   * - 0.18 V
+     - 13 mV above
+     - 138.5 mV
+     - 128.0 mV
+     - 128.0 mV
+     - 128.0 mV
+
+Both cells below the DRV still hold more than half their supply at 10 ms and have lost it by 1 s, so a hold of 10 ms cannot tell them from a good cell. The cell above the DRV settles at 128 mV and keeps it. tests/test_forcing_resistor.py asserts these findings together with its own square finder, and takes about 30 s, nearly all of it the two ngspice runs.
+
+CI budget
+---------
+
+The run counts are the plan's. The times were taken on this machine with one ngspice thread while other simulations shared it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Measured item
+     - Time
+   * - ngspice, one cell, operating point, ``.lib`` of the kit's combined library at ss_mm
+     - 6.5 s to 7.7 s, median 7.5 s (5 runs)
+   * - the same deck with a library file holding only the ss and tt sections of the kit's own includes
+     - 0.47 s to 0.52 s (5 runs), same operating point to seven digits
+   * - 51 supply steps of a one-cell hold butterfly, both halves, 111 points each, ``gmin=1e-18``
+     - 0.40 s to 0.57 s of analysis (ngspice ``rusage``)
+   * - the same on 6 supply steps
+     - 0.05 s to 0.06 s of analysis
+   * - ``/work/devvenv/bin/python -c 'import numpy, scipy'``
+     - 0.24 s to 0.30 s wall, 0.88 s CPU with OpenBLAS threads, 0.19 s with one
+   * - ``python -m coasize.post butterfly`` of the built butterfly bench, without data
+     - 0.19 s wall, 0.96 s CPU
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Item, per design
+     - Runs
+     - Each
+     - CPU minutes
+   * - benches other than DRV and pattern
+     - 217
+     - 7.5 s
+     - 27.1
+   * - DRV, 51-step grid
+     - 320
+     - 8.0 s
+     - 42.7
+   * - pattern, the plan's 20 s with the longer load
+     - 10
+     - 23 s
+     - 3.8
+   * - DRC, LVS, extraction and LEF, the plan's figure
+     -
+     -
+     - 3.0
+   * - post scripts
+     - 530
+     - 0.3 s
+     - 2.7
+   * - total
+     -
+     -
+     - 79.3
+
+Both designs come to about 159 CPU minutes, 79 minutes on 2 cores, before installation, unit tests and builds. At the plan's own 4.5 s per run the same count gives 46.6 CPU minutes per design and, with the posts and 10 minutes of set-up, about 59 to 61 minutes on 2 cores, as the review found. Bisection replaces the 51-step sweep by about six steps and saves about 0.45 s of each DRV run, 2.4 CPU minutes per design. Loading one corner's section in place of the whole library would save about 7 s on each of the 537 simulation runs, about 63 CPU minutes per design. Whether a sign-off bench can load such a section was not tried, since signoff supplies the models of its decks. The workplace ends a CI run at 120 minutes, above the plan's own 60.
+
+Supply order under p-well bias
+------------------------------
+
+The text below is for the description of the body-bias study.
+
+    No pair of device terminals may see more than 1.95 V at any time, in the static states and while moving between them. VDD, BL, BLB and WL are each held within 1.95 V of VNB throughout, and so are the storage nodes, which follow VDD. On entry to retention, VDD, BL, BLB and WL are lowered to the retention supply first, and VNB is driven below ground only after they have settled. On exit, VNB returns to its read and write value first, and VDD, BL, BLB and WL rise only after it has settled. In retention the bitlines follow the cell supply down and are never left precharged to the read supply. With the plan's figures, VNB = -1.0 V at a 0.5 V retention supply, a single pin at 1.8 V puts 2.8 V across a junction or gate oxide. The study's transient decks check the limit on every pin pair at each time point, and the table of bias setups gives the order of each transition.
