@@ -254,6 +254,13 @@ def test_garbled_wrdata_fails(tmp_path):
 
 # the deck at ss and -40 C
 
+def test_butterfly_deck_matches_its_generator():
+    sys.path.insert(0, str(CASES))
+    import hold_butterfly_idle
+
+    assert BUTTERFLY_DECK.read_text() == hold_butterfly_idle.deck()
+
+
 @pytest.fixture(scope="module")
 def hold_tables(tmp_path_factory):
     run_dir = tmp_path_factory.mktemp("hold_butterfly")
