@@ -43,7 +43,7 @@ Resolution
      - The case holds. Its rule goes into the DRV description, and the reason of the drv pending rows can name it. The built butterfly bench uses 1 TOhm with its idle source following the forced node. A copy of tests/cases/hold_butterfly_idle.sp at 1.8 V moved the free node by at most 0.6 uV against an open node under hold bias at ss and -40 C, for each of the three idle sources, so the hold SNM there is not affected. Read bias was not run. The review's claim that an idle source at VDD lets a bad cell pass did not show at this corner, since that source raised the DRV as well.
    * - 13
      - not built yet
-     - The case holds, and the overrun is larger than the review's 57 minutes because the load measured here is longer. The sweep of one DRV run costs 0.4 s to 0.6 s, not 0.1 s, which still leaves bisection far short. The fallback and the recounted budget go into the Budgets description before the second design is added.
+     - The case holds, and the overrun is larger than the review's 61 minutes because the load measured here is longer. The sweep of one DRV run costs 0.4 s to 0.6 s, not 0.1 s, which still leaves bisection far short. The fallback and the recounted budget go into the Budgets description before the second design is added.
    * - 14
      - not built yet
      - The case holds as stated. The rule goes into the body-bias description and stands under the body_bias pending row.
