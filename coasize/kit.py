@@ -30,3 +30,26 @@ def model_library():
 
 def on_grid(value):
     return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
+
+
+def model_section(process):
+    """The lines of one corner's section of the kit's model library, includes made absolute.
+
+    ngspice's .lib statement reads the whole library and took 6 s to 8 s here, while the same
+    includes written out load in under a second.
+    """
+    library = model_library()
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+            continue
+        if inside and words[:1] == [".endl"]:
+            return lines
+        if inside and words:
+            if words[0] == ".include":
+                lines.append(f".include {library.parent / words[1]}")
+            elif not line.startswith("*"):
+                lines.append(line)
+    raise ValueError(f"{library}: no section '.lib {process}'")

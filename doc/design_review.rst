@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. A second review of the plan (issue 6) added the cases 12 to 14, whose figures stand in doc/second_review_cases.rst. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,18 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - The budget counts both, and the measured time of each check goes into the README. The budget is redone from those figures before the second design is added.
      - The Sign-off section of the README, timed from ``make signoff``. No layout or bench is built, so no check has been timed yet.
+   * - 12
+     - The idle forcing resistor of 1 TOhm loads the free storage node with 1 pS, as much as the default gmin. At ss and -40 C it raised the hold-butterfly DRV of the dense cell from 167 mV to 218 mV with its source at ground, to 286 mV with it at VDD, and with the source following the forced node, as the butterfly bench has it, the butterfly had one crossing up to 0.32 V and five up to 0.41 V. Dropping gmin and abstol tenfold moved none of these by more than 5 uV, so the planned tenfold test could not see the fault. A 10 ms hold kept more than half the supply across a cell 17 mV below the DRV, so the transient check could not fail.
+     - high
+     - Retention decks put 1e18 Ohm in series with the idle source, in the butterfly and the N-curve alike, and the tenfold test raises that resistance tenfold as well. The transient second method holds for 1 s and adds a cell 10 mV below the DRV that must lose its state.
+     - tests/test_forcing_resistor.py with tests/cases/hold_butterfly_idle.sp and tests/cases/hold_transient.sp, which keep the failing figures and check that 1e18 Ohm is converged. The DRV bench is not built, so its own tenfold test and transient have not run yet.
+   * - 13
+     - The budget priced a run at 4.5 s, while a one-cell run with the kit's library took 6.5 s to 7.7 s here, and it left out the post script that starts after about 530 runs of each design. Recounted, sign-off of both designs needs about 79 minutes on 2 cores before installation, tests and builds. The bisection fallback only shortens the 51-step sweep, which is 0.4 s to 0.6 s of each DRV run, so it saves about 2.4 CPU minutes per design.
+     - medium
+     - The budget counts the measured load and post start-up of every run. The fallback cuts load time instead: a library file holding only the corner in use loaded in 0.5 s and gave the same operating point to seven digits.
+     - The timed runs in doc/second_review_cases.rst, section CI budget. The DRV bench and the second design are not built, so the full budget has not been timed.
+   * - 14
+     - The plan lets VNB reach -1.0 V at a 0.5 V retention supply and return to 0 V for reads at 1.8 V, with no order between the two. Raising VDD before VNB returns, lowering VNB before VDD on entry, or leaving the bitlines precharged to 1.8 V in retention puts 2.8 V between a storage node or bitline and the p-well.
+     - medium
+     - The 1.95 V limit binds VDD, BL, BLB and WL against VNB at all times. VNB moves only while those pins are low, and the bitlines follow the cell supply down.
+     - The body-bias study, whose pending row coasize:study:body_bias now carries the rule. It is not built, so nothing has run yet.

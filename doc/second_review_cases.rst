@@ -1,32 +1,9 @@
 Second review cases
 ===================
 
-The second review of the plan (issue 6) raised three cases from the plan and the specification alone. Each was then run in the shortest form that could show it, on the preliminary ``dense6t_cell`` schematic (WPU 0.42 um, WPG 0.56 um, WPD 1.12 um, all svt, CR = 2). All three held for the plan, two of them with a corrected detail. The rows below continue the table of doc/design_review.rst.
+The second review of the plan (issue 6) raised three cases from the plan and the specification alone. Each was then run in the shortest form that could show it, on the dense6t_cell schematic as first written, without drain and source areas (WPU 0.42 um, WPG 0.56 um, WPD 1.12 um, all svt, CR = 2). That schematic is kept as tests/cases/dense6t_cell_without_diffusion.spice, and the decks of case 12 include it, so the figures below stay reproducible. The cases were not run again on the generated schematic, whose junction areas change the leakage near the DRV. All three held for the plan, two of them with a corrected detail.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 3 24 6 27 40
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - 12
-     - The idle forcing resistor of 1 TOhm loads the free storage node with 1 pS, as much as the default gmin. At ss and -40 C it raised the hold-butterfly DRV of the dense cell from 167 mV to 218 mV with its source at ground, to 286 mV with it at VDD, and with the source following the forced node, as the butterfly bench has it, the butterfly had one crossing up to 0.32 V and five up to 0.41 V. Dropping gmin and abstol tenfold moved none of these by more than 5 uV, so the planned tenfold test could not see the fault. A 10 ms hold kept more than half the supply across a cell 17 mV below the DRV, so the transient check could not fail.
-     - high
-     - Retention decks put 1e18 Ohm in series with the idle source, in the butterfly and the N-curve alike, and the tenfold test raises that resistance tenfold as well. The transient second method holds for 1 s and adds a cell 10 mV below the DRV that must lose its state.
-     - tests/test_forcing_resistor.py with tests/cases/hold_butterfly_idle.sp and tests/cases/hold_transient.sp, which keep the failing figures and check that 1e18 Ohm is converged. The DRV bench is not built, so its own tenfold test and transient have not run yet.
-   * - 13
-     - The budget priced a run at 4.5 s, while a one-cell run with the kit's library took 6.5 s to 7.7 s here, and it left out the post script that starts after about 530 runs of each design. Recounted, sign-off of both designs needs about 79 minutes on 2 cores before installation, tests and builds. The bisection fallback only shortens the 51-step sweep, which is 0.4 s to 0.6 s of each DRV run, so it saves about 2.4 CPU minutes per design.
-     - medium
-     - The budget counts the measured load and post start-up of every run. The fallback cuts load time instead: a library file holding only the corner in use loaded in 0.5 s and gave the same operating point to seven digits.
-     - The timed runs of the CI budget section below. The DRV bench and the second design are not built, so the full budget has not been timed.
-   * - 14
-     - The plan lets VNB reach -1.0 V at a 0.5 V retention supply and return to 0 V for reads at 1.8 V, with no order between the two. Raising VDD before VNB returns, lowering VNB before VDD on entry, or leaving the bitlines precharged to 1.8 V in retention puts 2.8 V between a storage node or bitline and the p-well.
-     - medium
-     - The 1.95 V limit binds VDD, BL, BLB and WL against VNB at all times. VNB moves only while those pins are low, and the bitlines follow the cell supply down.
-     - The body-bias study, whose description takes the rule below. It is not built, so nothing has run yet.
+Rows 12 to 14 of the table in doc/design_review.rst give each case, its fix and what covers it. This page keeps the resolution and the figures.
 
 Resolution
 ----------
@@ -42,8 +19,8 @@ Resolution
      - not built yet
      - The case holds. Its rule goes into the DRV description, and the reason of the drv pending rows can name it. The built butterfly bench uses 1 TOhm with its idle source following the forced node. A copy of tests/cases/hold_butterfly_idle.sp at 1.8 V moved the free node by at most 0.6 uV against an open node under hold bias at ss and -40 C, for each of the three idle sources, so the hold SNM there is not affected. Read bias was not run. The review's claim that an idle source at VDD lets a bad cell pass did not show at this corner, since that source raised the DRV as well.
    * - 13
-     - not built yet
-     - The case holds, and the overrun is larger than the review's 61 minutes because the load measured here is longer. The sweep of one DRV run costs 0.4 s to 0.6 s, not 0.1 s, which still leaves bisection far short. The fallback and the recounted budget go into the Budgets description before the second design is added.
+     - wrong for the runs that signoff makes
+     - The recount holds for decks that load the kit through ``.lib``, which took 6.5 s to 7.7 s a run here. signoff does not: its decks include the files of the corner's section directly, which is the fallback this case proposes. One of its butterfly runs (ff, -40 C, from the run below) took 0.55 s of wall time when started again alone, and its post script about 0.2 s. The whole 2-core ``.ci/run`` of dense6t, with 80 mismatch runs and the faulted copy, took 4 min 4 s, of which the spec check took 81 s and the faults check 49 s. The DRV bench and the second design are not built, so their share is not timed. tests/spicerun.py now loads the corner's section the same way, which cut the unit tests from 88 s to 32 s on 8 cores.
    * - 14
      - not built yet
      - The case holds as stated. The rule goes into the body-bias description and stands under the body_bias pending row.

@@ -42,7 +42,7 @@ def supply(process):
 def header(process, temp):
     """What signoff puts in front of a bench: models, cell, supply and temperature."""
     return [
-        f".lib {kit.model_library()} {process}",
+        *kit.model_section(process),
         f".include {SCHEMATIC}",
         f".param vdd={supply(process)}",
         f".temp {temp}",

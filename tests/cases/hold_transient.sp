@@ -1,6 +1,6 @@
 * dense6t_cell hold transient at ss and -40 C, two supplies below the DRV and one above
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include ../../cells/dense6t/dense6t_cell.spice
+.include dense6t_cell_without_diffusion.spice
 .temp -40
 .option gmin=1e-18 abstol=1e-18
 
