@@ -66,7 +66,7 @@ The two commands of the package take a sizing file.
     .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
     .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
 
-`coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables of a datasheet from the spec/values.csv of a sign-off run, naming the run TEXT. doc/dense6t.rst is the datasheet of dense6t.
+Two more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables from the spec/values.csv of a sign-off run, naming the run TEXT, and `coasize picture GDS PNG` draws a layout with the kit's colours. doc/dense6t.rst is the datasheet of dense6t.
 
 ## Tools
 
