@@ -66,7 +66,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The CI budget counted neither the drawn checks on six layouts nor the rebuild of two faulted copies, which left almost no margin under the 60 minutes on 2 cores.
      - medium
      - The budget counts both, and the measured time of each check goes into the README. The budget is redone from those figures before the second design is added.
-     - The Sign-off section of the README, timed from ``make signoff``. No layout or bench is built, so no check has been timed yet.
+     - The Sign-off section of the README gives each check's time from ``.ci/run`` in fresh clones, on 2 cores (3 min 39 s in all) and on 8 cores (1 min 43 s), with the dense cell's drawn checks, its 130 bench runs and the faulted copy. The retention bench, the tile and the second design are not built, so the budget is not redone for them yet.
    * - 12
      - The idle forcing resistor of 1 TOhm loads the free storage node with 1 pS, as much as the default gmin. At ss and -40 C it raised the hold-butterfly DRV of the dense cell from 167 mV to 218 mV with its source at ground, to 286 mV with it at VDD, and with the source following the forced node, as the butterfly bench has it, the butterfly had one crossing up to 0.32 V and five up to 0.41 V. Dropping gmin and abstol tenfold moved none of these by more than 5 uV, so the planned tenfold test could not see the fault. A 10 ms hold kept more than half the supply across a cell 17 mV below the DRV, so the transient check could not fail.
      - high

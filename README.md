@@ -86,17 +86,18 @@ Two more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --
 
 `signoff run signoff/dense6t.toml` judges the built views of dense6t. The configuration includes the locked specification signoff/dense6t.limits.toml, from which every limit is read. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make signoff`. The benches' post scripts run with the python3 on PATH, which under `make signoff` is the venv's, since the system interpreter has no scipy.
 
-Wall time of each check of one design, from `make signoff`:
+Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI=true bash .ci/run` in fresh clones at commit 03f6dc4 (2 cores) and e4123e7 (8 cores), which differ only in this file. The 2-core run was pinned to two cores with taskset, so `make signoff` ran with `-j 2`. Its clone had no ../shared beside it, so lock had nothing to compare there.
 
 | Check | What it runs | 2 cores, `-j 2` | 8 cores, `-j 8` |
 |---|---|---|---|
-| lock | the project's copies against the locked files | not measured yet | not measured yet |
-| drc | the kit's KLayout deck and Magic's full rules on each layout | not measured yet | not measured yet |
-| lvs | Magic's extraction and netgen against each schematic | not measured yet | not measured yet |
-| pex | extraction with parasitics for the benches | not measured yet | not measured yet |
-| lef | each LEF abstract against its layout | not measured yet | not measured yet |
-| spec | every bench over its corners, temperatures and samples | not measured yet | not measured yet |
-| faults | the planted fault's copy, its rebuild and the row it names | not measured yet | not measured yet |
-| whole run | | not measured yet | not measured yet |
+| lock | the project's copies against the locked files | not run | 0 s |
+| drc | the kit's KLayout deck and Magic's full rules on each layout | 8 s | 4 s |
+| lvs | Magic's extraction and netgen against each schematic | 2 s | 1 s |
+| pex | extraction with parasitics for the benches | 2 s | 1 s |
+| lef | each LEF abstract against its layout | 2 s | 1 s |
+| spec | 130 bench runs (butterfly with 80 mismatch samples, write, currents, N-curve) | 77 s | 17 s |
+| faults | the planted fault's copy, its rebuild and read_snm_mismatch on it | 50 s | 16 s |
+| unit tests | pytest | 42 s | 33 s |
+| `.ci/run` | pip install, unit tests, `make cells`, `make signoff` | 3 min 39 s | 1 min 43 s |
 
-No layout or bench is built yet, so these checks have nothing to time. In a fresh clone on a machine of 8 cores, `.ci/run` took 37 s up to `make cells`, nearly all of it in pip, and the unit tests under 1 s.
+signoff loads each corner's model files directly, so a bench run costs about 0.6 s, not the 6 s to 8 s of a deck that loads the kit through `.lib`. The retention bench, the tile and the second design are not built, so their share of the 60-minute budget is not timed yet.
