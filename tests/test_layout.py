@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from coasize import netlist, sizing, spec
-from coasize.layout import bitcell, build
+from coasize.layout import bitcell, build, rules
 from coasize.layout.rules import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,3 +141,15 @@ def test_area_agrees_with_signoff(tmp_path):
     figures = report["figures"]
     assert "dense6t_cell.area_um2" in figures, result.stdout + result.stderr
     assert figures["dense6t_cell.area_um2"] == pytest.approx(bitcell.Plan(nominal()).area, rel=1e-6)
+
+
+@pytest.mark.parametrize("pulldown,access", [("svt", "svt"), ("lvt", "lvt"), ("lvt", "svt"), ("svt", "lvt")])
+def test_gate_pads_keep_poly_spacing(pulldown, access):
+    # a mixed flavour once put the upper pad 0.19 um from the PD1 gate (signoff drc, poly.2)
+    plan = bitcell.Plan(dataclasses.replace(nominal(), pulldown_flavour=pulldown, access_flavour=access))
+    spacing = rules.RULES["poly.2"]
+    upper_pad_right = plan.pd_x + bitcell.POLY_PAD_WIDE
+    pd1_gate_left = plan.pd1_x - plan.gate / 2
+    assert pd1_gate_left - upper_pad_right >= spacing - 1e-9
+    lower_pad_left = plan.lower_x - bitcell.POLY_PAD_NARROW
+    assert lower_pad_left - plan.pd_right >= spacing - 1e-9

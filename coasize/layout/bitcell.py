@@ -57,9 +57,11 @@ class Plan:
 
         # lower cross-couple contact: left of the PD1 gate centre, so its li clears the QB strap
         self.lower_offset = snap_up(self.q_x + 2 * HALF + R["li.3"] - self.pd_x)
-        # the pad it sits on keeps poly spacing from the PD0 gate
+        # the pad it sits on keeps poly spacing from the PD0 gate, and the upper pad on
+        # the PD0 gate keeps it from the PD1 gate
         pitch = max(gate + 2 * R["licon.11"] + CONTACT,
-                    self.lower_offset + POLY_PAD_NARROW + R["poly.2"] + gate / 2)
+                    self.lower_offset + POLY_PAD_NARROW + R["poly.2"] + gate / 2,
+                    POLY_PAD_WIDE + R["poly.2"] + gate / 2)
         self.centre_x = snap_up(self.pd_x + pitch / 2)
         self.width = round(2 * self.centre_x, 4)
         self.pd1_x = self.width - self.pd_x
