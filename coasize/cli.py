@@ -6,6 +6,9 @@ from coasize import datasheet, netlist
 from coasize import sizing as sizing_module
 from coasize.layout import build
 from coasize.layout.bitcell import LayoutError
+from coasize.measure import butterfly, ncurve, wrdata, write
+
+PLOT_KINDS = ("butterfly", "write", "ncurve")
 
 
 def command_netlist(args):
@@ -29,6 +32,12 @@ def command_picture(args):
 
 def command_datasheet(args):
     print(f"wrote {datasheet.write(args.values, args.out, args.run_text)}")
+
+
+def command_plot(args):
+    from coasize import plot
+
+    print(f"wrote {plot.write_png(args.kind, args.run_dir, args.png, args.title)}")
 
 
 def main(argv=None):
@@ -58,10 +67,19 @@ def main(argv=None):
                                   help="the sign-off run that made the values, named in the output")
     datasheet_parser.set_defaults(run=command_datasheet)
 
+    plot_parser = commands.add_parser("plot", help="draw the curves of one bench run into a PNG")
+    plot_parser.add_argument("kind", metavar="KIND", choices=PLOT_KINDS, help=", ".join(PLOT_KINDS))
+    plot_parser.add_argument("run_dir", metavar="RUN_DIR", help="folder that holds the bench's wrdata files")
+    plot_parser.add_argument("png", metavar="PNG")
+    plot_parser.add_argument("--title", metavar="TEXT", help="title above the figure")
+    plot_parser.set_defaults(run=command_plot)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizing_module.SizingError, LayoutError, datasheet.DatasheetError, FileNotFoundError) as error:
+    except (sizing_module.SizingError, LayoutError, datasheet.DatasheetError, FileNotFoundError,
+            ModuleNotFoundError, wrdata.VectorFileError, butterfly.ButterflyError, write.WriteError,
+            ncurve.NCurveError) as error:
         print(f"coasize: {error}", file=sys.stderr)
         return 2
     return 0

@@ -52,6 +52,22 @@ def test_smaller_lobe_in_either_place(first, second):
     assert butterfly.square(*two_lobes(first, second)) == pytest.approx(0.2, abs=1e-9)
 
 
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_square_corners_lie_on_the_curves(first, second):
+    low, high = butterfly.squares(*two_lobes(first, second))
+
+    # two_lobes puts the widest gaps at u = -0.6 and 0.6, curve A above the base in the first lobe
+    base_low = np.interp(-0.6, [-1.3, 0.0], [1.19, 1.25])
+    base_high = np.interp(0.6, [0.0, 1.3], [1.25, 1.19])
+    corners = [(low, -0.6, base_low, base_low + ROOT2 * first),
+               (high, 0.6, base_high - ROOT2 * second, base_high)]
+    for square, u, v_low, v_high in corners:
+        assert (square.q, square.qb) == pytest.approx(((u + v_low) / ROOT2, (v_low - u) / ROOT2), abs=1e-9)
+        assert (square.q + square.side, square.qb + square.side) == pytest.approx(
+            ((u + v_high) / ROOT2, (v_high - u) / ROOT2), abs=1e-9)
+    assert (low.side, high.side) == butterfly.lobes(*two_lobes(first, second))
+
+
 def test_forcing_axis_in_either_direction():
     q_forced, qb_read, qb_forced, q_read = two_lobes(0.2, 0.3)
     reversed_curves = (q_forced[::-1], qb_read[::-1], qb_forced, q_read)
@@ -120,6 +136,8 @@ def test_bench_output_gives_both_figures():
     figures = butterfly.post(CASE)
     assert list(figures) == ["read_snm", "hold_snm"]
     assert 0 < figures["read_snm"] < figures["hold_snm"]
+    for bias in butterfly.FILES:
+        assert figures[f"{bias}_snm"] == min(square.side for square in butterfly.lobe_squares(CASE, bias))
 
 
 @pytest.fixture

@@ -47,6 +47,8 @@ def test_unequal_voltage_spans_in_both_orders(low, trip):
 
     assert result.static_voltage_noise_margin == pytest.approx(trip - low, abs=1e-9)
     assert result.write_trip_voltage == pytest.approx(1.8 - trip, abs=1e-9)
+    assert result.static_current_noise_margin_voltage == pytest.approx((low + trip) / 2, abs=1e-9)
+    assert result.write_trip_current_voltage == pytest.approx((trip + 1.8) / 2, abs=1e-9)
 
 
 def test_the_ncurve_rows_have_no_limit_to_step_past():

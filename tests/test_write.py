@@ -101,6 +101,18 @@ def test_two_necks_in_both_orders(first, second):
     assert write.write_noise_margin(*butterfly(knots)) == pytest.approx(min(first, second) / ROOT2, abs=1e-6)
 
 
+@pytest.mark.parametrize("first, second", [(0.90, 0.95), (0.95, 0.90)])
+def test_noise_square_sits_at_the_narrower_neck(first, second):
+    knots = [(-1.27, 0.0), (-0.7, 1.0), (-0.5, first), (-0.3, 1.0), (-0.1, second), (0.1, 1.05)]
+    square = write.noise_square(*butterfly(knots))
+
+    # butterfly() centres the gap on v = 1.27, so the lower end of the diagonal is at 1.27 - gap / 2
+    u, gap = (-0.5, first) if first < second else (-0.1, second)
+    low = 1.27 - gap / 2
+    assert square.side == pytest.approx(gap / ROOT2, abs=1e-6)
+    assert (square.q, square.qb) == pytest.approx(((u + low) / ROOT2, (low - u) / ROOT2), abs=1e-6)
+
+
 def test_noise_margin_when_the_curves_swap_sides():
     forced_q, read_qb, forced_qb, read_q = butterfly(one_neck())
 

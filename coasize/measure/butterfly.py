@@ -1,4 +1,5 @@
 from collections import OrderedDict
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,25 @@ FILES = {
 
 class ButterflyError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Square:
+    """A square between two curves, in volts, with (q, qb) its corner nearest the origin."""
+
+    side: float
+    q: float
+    qb: float
+
+    @classmethod
+    def across(cls, u, v_one, v_other):
+        """The square whose diagonal joins (u, v_one) and (u, v_other) in the rotated frame."""
+        low = min(v_one, v_other)
+        return cls(
+            side=float(abs(v_one - v_other) / ROOT2),
+            q=float((u + low) / ROOT2),
+            qb=float((low - u) / ROOT2),
+        )
 
 
 def _checked(name, forced, read):
@@ -48,8 +68,8 @@ def _rotated(name, q, qb):
     return u, v
 
 
-def lobes(q_forced, qb_read, qb_forced, q_read):
-    """Sides of the largest squares in the two butterfly lobes, in volts.
+def squares(q_forced, qb_read, qb_forced, q_read):
+    """Largest squares in the two butterfly lobes.
 
     Curve A is qb read with q forced, curve B is q read with qb forced. Turned
     by 45 degrees into u = (q - qb) / sqrt(2) and v = (q + qb) / sqrt(2), each
@@ -62,8 +82,8 @@ def lobes(q_forced, qb_read, qb_forced, q_read):
     metastable point between them. Force each node a little beyond both rails,
     or a stable point falls on the end of a curve and its crossing may be lost.
 
-    The first side is that of the lobe of the state q = 0, the second that of
-    q = 1.
+    The first square is that of the lobe of the state q = 0, the second that
+    of q = 1.
     """
     q_a, qb_a = _checked("curve A (q forced)", q_forced, qb_read)
     qb_b, q_b = _checked("curve B (qb forced)", qb_forced, q_read)
@@ -78,7 +98,9 @@ def lobes(q_forced, qb_read, qb_forced, q_read):
     # both curves are straight between their points, so the widest gap lies on a point of one of them
     u = np.union1d(u_a, u_b)
     u = u[(u >= low) & (u <= high)]
-    gap = np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)
+    v_a = np.interp(u, u_a, v_a)
+    v_b = np.interp(u, u_b, v_b)
+    gap = v_a - v_b
 
     sign = np.sign(gap)
     kept = np.nonzero(sign)[0]
@@ -89,11 +111,16 @@ def lobes(q_forced, qb_read, qb_forced, q_read):
         )
 
     first, middle, last = changes
-    sides = (
-        np.max(np.abs(gap[first:middle])) / ROOT2,
-        np.max(np.abs(gap[middle:last])) / ROOT2,
-    )
-    return tuple(float(side) for side in sides)
+    found = []
+    for start, stop in ((first, middle), (middle, last)):
+        widest = start + int(np.argmax(np.abs(gap[start:stop])))
+        found.append(Square.across(u[widest], v_a[widest], v_b[widest]))
+    return tuple(found)
+
+
+def lobes(q_forced, qb_read, qb_forced, q_read):
+    """Sides of the largest squares in the two butterfly lobes, in volts, q = 0 first."""
+    return tuple(square.side for square in squares(q_forced, qb_read, qb_forced, q_read))
 
 
 def square(q_forced, qb_read, qb_forced, q_read):
@@ -107,14 +134,22 @@ def read_curve(path):
     return columns["q"], columns["qb"]
 
 
-def margin(run_dir, bias):
-    forced_q, forced_qb = (Path(run_dir) / name for name in FILES[bias])
-    q_a, qb_a = read_curve(forced_q)
-    q_b, qb_b = read_curve(forced_qb)
+def curves(run_dir, bias):
+    """q forced, qb read, qb forced and q read, the arguments of squares(), from the bench's files."""
+    q_a, qb_a = read_curve(Path(run_dir) / FILES[bias][0])
+    q_b, qb_b = read_curve(Path(run_dir) / FILES[bias][1])
+    return q_a, qb_a, qb_b, q_b
+
+
+def lobe_squares(run_dir, bias):
     try:
-        return square(q_a, qb_a, qb_b, q_b)
+        return squares(*curves(run_dir, bias))
     except ButterflyError as error:
-        raise ButterflyError(f"{forced_q.name} and {forced_qb.name}: {error}") from None
+        raise ButterflyError(f"{' and '.join(FILES[bias])}: {error}") from None
+
+
+def margin(run_dir, bias):
+    return min(square.side for square in lobe_squares(run_dir, bias))
 
 
 def post(run_dir):

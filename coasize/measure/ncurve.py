@@ -17,11 +17,15 @@ class NCurveError(ValueError):
 
 @dataclass(frozen=True)
 class NCurve:
+    """Figures in volts and amperes, with the voltages at which SINM and WTI are taken."""
+
     crossings: tuple
     static_voltage_noise_margin: float
     static_current_noise_margin: float
     write_trip_voltage: float
     write_trip_current: float
+    static_current_noise_margin_voltage: float
+    write_trip_current_voltage: float
 
 
 def check_curve(voltage, current):
@@ -65,21 +69,30 @@ def analyse(voltage, current):
         raise NCurveError(f"the N-curve crosses zero {len(found)} times ({where}); a bistable cell crosses three times")
 
     (stable_low, first), (trip, second), (stable_high, third) = found
+    peak = first + int(np.argmax(current[first:second]))
+    trough = second + int(np.argmin(current[second:third]))
     return NCurve(
         crossings=(stable_low, trip, stable_high),
         static_voltage_noise_margin=trip - stable_low,
-        static_current_noise_margin=float(current[first:second].max()),
+        static_current_noise_margin=float(current[peak]),
         write_trip_voltage=stable_high - trip,
-        write_trip_current=float(-current[second:third].min()),
+        write_trip_current=float(-current[trough]),
+        static_current_noise_margin_voltage=float(voltage[peak]),
+        write_trip_current_voltage=float(voltage[trough]),
     )
 
 
-def post(run_dir):
+def curve(run_dir):
+    """The forced voltage of q and the current into q, from the bench's file."""
     vectors = wrdata.read(Path(run_dir) / VECTOR_FILE, [VOLTAGE, CURRENT], least_rows=LEAST_POINTS)
-    curve = analyse(vectors[VOLTAGE], vectors[CURRENT])
+    return vectors[VOLTAGE], vectors[CURRENT]
+
+
+def post(run_dir):
+    figures = analyse(*curve(run_dir))
     return {
-        "write_trip_current": curve.write_trip_current * 1e6,
-        "static_voltage_noise_margin": curve.static_voltage_noise_margin,
-        "static_current_noise_margin": curve.static_current_noise_margin * 1e6,
-        "write_trip_voltage": curve.write_trip_voltage,
+        "write_trip_current": figures.write_trip_current * 1e6,
+        "static_voltage_noise_margin": figures.static_voltage_noise_margin,
+        "static_current_noise_margin": figures.static_current_noise_margin * 1e6,
+        "write_trip_voltage": figures.write_trip_voltage,
     }

@@ -1,9 +1,11 @@
+import dataclasses
 import math
 from pathlib import Path
 
 import numpy as np
 
 from coasize.measure import wrdata
+from coasize.measure.butterfly import Square
 
 SWEEP_FILE = "write_sweep.txt"
 FORCED_Q_FILE = "write_forced_q.txt"
@@ -55,8 +57,8 @@ def _rotated(x, y):
     return (x - y) / math.sqrt(2), (x + y) / math.sqrt(2)
 
 
-def write_noise_margin(forced_q, read_qb, forced_qb, read_q):
-    """Side of the smallest square between the write butterfly curves.
+def noise_square(forced_q, read_qb, forced_qb, read_q):
+    """The smallest square between the write butterfly curves.
 
     The two curves of a cell that writes cross once, at the new state. Where the old state
     would stand they come close without crossing, and the narrowest place of that gap (the
@@ -80,7 +82,9 @@ def write_noise_margin(forced_q, read_qb, forced_qb, read_q):
         raise WriteError("the write butterfly curves do not overlap along the diagonal")
     u = np.union1d(u_first, u_second)
     u = u[(u >= low) & (u <= high)]
-    gap = np.interp(u, u_first, v_first) - np.interp(u, u_second, v_second)
+    v_first = np.interp(u, u_first, v_first)
+    v_second = np.interp(u, u_second, v_second)
+    gap = v_first - v_second
     gap = gap * np.sign(gap[np.argmax(np.abs(gap))])
 
     signs = np.sign(gap[np.abs(gap) > CROSSING_TOLERANCE])
@@ -102,18 +106,33 @@ def write_noise_margin(forced_q, read_qb, forced_qb, read_q):
         if side[index] < side[index - 1] and side[index] <= side[index + 1]:
             depth = min(side[:index].max(), side[index + 1:].max()) - side[index]
             if depth >= math.sqrt(2) * step:
-                necks.append(side[index])
+                necks.append(start + index)
     if not necks:
         raise WriteError("the write butterfly has no neck inside the forced range, so no square is bounded")
-    return float(min(necks) / math.sqrt(2))
+    neck = min(necks, key=lambda index: gap[index])
+
+    # a neck up to the tolerance below zero keeps its sign in the side
+    square = Square.across(u[neck], v_first[neck], v_second[neck])
+    return dataclasses.replace(square, side=float(gap[neck] / math.sqrt(2)))
 
 
-def post(run_dir):
+def write_noise_margin(forced_q, read_qb, forced_qb, read_q):
+    """Side of the smallest square between the write butterfly curves, in volts."""
+    return noise_square(forced_q, read_qb, forced_qb, read_q).side
+
+
+def curves(run_dir):
+    """The falling sweep as (bitline, q, qb) and the write butterfly as (forced q, read qb, forced qb, read q)."""
     run_dir = Path(run_dir)
     sweep = wrdata.read(run_dir / SWEEP_FILE, [BITLINE, Q, QB], least_rows=LEAST_POINTS)
     first = wrdata.read(run_dir / FORCED_Q_FILE, [Q, QB], least_rows=LEAST_POINTS)
     second = wrdata.read(run_dir / FORCED_QB_FILE, [QB, Q], least_rows=LEAST_POINTS)
+    return (sweep[BITLINE], sweep[Q], sweep[QB]), (first[Q], first[QB], second[QB], second[Q])
+
+
+def post(run_dir):
+    sweep, butterfly = curves(run_dir)
     return {
-        "write_margin": write_margin(sweep[BITLINE], sweep[Q], sweep[QB]),
-        "write_noise_margin": write_noise_margin(first[Q], first[QB], second[QB], second[Q]),
+        "write_margin": write_margin(*sweep),
+        "write_noise_margin": write_noise_margin(*butterfly),
     }

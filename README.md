@@ -66,7 +66,7 @@ The two commands of the package take a sizing file.
     .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
     .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
 
-Two more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables from the spec/values.csv of a sign-off run, naming the run TEXT, and `coasize picture GDS PNG` draws a layout with the kit's colours. doc/dense6t.rst is the datasheet of dense6t.
+Three more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables from the spec/values.csv of a sign-off run, naming the run TEXT, and `coasize picture GDS PNG` draws a layout with the kit's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one bench left in a sign-off run folder, KIND being butterfly, write or ncurve, and needs the plot extra (matplotlib). doc/dense6t.rst is the datasheet of dense6t.
 
 ## Tools
 
