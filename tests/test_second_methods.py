@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
 from coasize import sizing
-from coasize.measure import ncurve, write
+from coasize.measure import ncurve, wrdata, write
 from spicerun import BENCHES, SIZING, bench, limit_figures, run, supply
 
 WRITE_OFFSET = 0.02
@@ -11,6 +12,8 @@ INJECTION_STEP = 0.02
 LEAKAGE_TOLERANCE = 0.02
 BITLINE_LOAD = 1e-12
 FLOOR_TOLERANCE = 0.005
+NOISE_STEP = 0.002
+LOOP_STEP = 5e-4
 
 
 @pytest.fixture(scope="module")
@@ -189,3 +192,71 @@ def test_leakage_does_not_rest_on_the_solver_floor(typical, tmp_path):
 
     print(f"standby leakage at tt 27 C: {dc_figure:.4f} pA, with gmin and abstol ten times lower {lower:.4f} pA")
     assert lower == pytest.approx(dc_figure, rel=FLOOR_TOLERANCE)
+
+
+def loop_solutions(forced, offset):
+    """Where the offset of a broken loop crosses zero, interpolated linearly."""
+    positive = offset > 0
+    found = []
+    for index in np.nonzero(positive[:-1] != positive[1:])[0]:
+        left, right = offset[index], offset[index + 1]
+        found.append(float(forced[index] + left / (left - right) * (forced[index + 1] - forced[index])))
+    return found
+
+
+def test_write_noise_margin_by_seevinck_loop(typical, tmp_path):
+    margin = typical["write"]["write_noise_margin"]
+    vdd = supply("tt")
+    cases = {"below": margin - NOISE_STEP, "above": margin + NOISE_STEP}
+    lines = [
+        "dense6t write noise margin by Seevinck's loop of two half-cells",
+        f"vsupply vdd 0 {vdd}",
+        f"vwl wl 0 {vdd}",
+        "vbl bl 0 0",
+        f"vblb blb 0 {vdd}",
+        "vloop loop 0 0",
+        "",
+        "* Each instance serves as one half-cell, its input held by an ideal source. The loop",
+        "* is broken at the q input of xqb, and each zero of offset is a DC solution of the",
+        "* closed loop.",
+    ]
+
+    # The noise raises the q that the qb inverter sees and lowers the qb that the q
+    # inverter sees, so it holds the old state q = 1, qb = 0 against the write.
+    for case, noise in cases.items():
+        lines += [
+            f"xqb_{case} bl blb wl vdd 0 vdd 0 dense6t_cell",
+            f"xq_{case} bl blb wl vdd 0 vdd 0 dense6t_cell",
+            f"bq_{case} xqb_{case}.q 0 v = v(loop)",
+            f"bqb_{case} xq_{case}.qb 0 v = v(xqb_{case}.qb) - {noise:.6f}",
+            f"boffset_{case} offset_{case} 0 v = v(xq_{case}.q) + {noise:.6f} - v(loop)",
+        ]
+    offsets = [f"v(offset_{case})" for case in cases]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vloop {-0.05 * vdd:.4f} {1.05 * vdd:.4f} {LOOP_STEP}",
+        f"wrdata loop.txt v(loop) {' '.join(offsets)}",
+        ".endc",
+        ".end",
+    ]
+    run("\n".join(lines), tmp_path, "tt", 27)
+    vectors = wrdata.read(tmp_path / "loop.txt", ["v(loop)", *offsets])
+
+    solutions = {}
+    for case, name in zip(cases, offsets):
+        offset = vectors[name]
+        assert offset[0] > 0 > offset[-1], f"the {case} loop does not return above its input at the low end and below it at the high end"
+        solutions[case] = loop_solutions(vectors["v(loop)"], offset)
+    print(
+        f"write noise margin {margin:.4f} V, DC solutions of the loop (q input of xqb): "
+        + ", ".join(f"{cases[case]:.4f} V noise at {', '.join(f'{point:.4f}' for point in solutions[case])} V" for case in cases)
+    )
+    assert len(solutions["below"]) == 1, f"noise of {cases['below']:.4f} V leaves {len(solutions['below'])} DC solutions, where a cell that writes has one"
+    assert len(solutions["above"]) == 3, f"noise of {cases['above']:.4f} V leaves {len(solutions['above'])} DC solutions, where a cell that keeps its old state has three"
+
+    # Further past the margin the write's own solution vanishes and the old state stands
+    # alone, so the single solution under the margin must lie on the write's side of the saddle.
+    assert solutions["below"][0] < solutions["above"][1], "the single solution under the margin is the old state, not the written one"
