@@ -16,7 +16,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The hold N-curve of a CR = 2 cell at ss and -40 C gave a different count of zero crossings for each setting of gmin and abstol, since near the DRV the channel currents lie below the current through gmin. The DRV moved by 0.2 V to 0.3 V across its limit.
      - high
      - Retention decks set ``gmin=1e-18 abstol=1e-18``. DRV comes from the smaller lobe of the hold butterfly on a 10 mV grid, with the N-curve crossing count as its second method.
-     - For the standby leakage, which rests on the same currents, tests/test_second_methods.py::test_leakage_does_not_rest_on_the_solver_floor ran and passes: at tt and 27 C the leakage stays at 14.970 pA when gmin and abstol drop tenfold, against 23.97 pA with the default options. The DRV test (DRV moving by less than 5 mV when both options drop tenfold) and the transient hold are not written, since DRV is not built.
+     - For the standby leakage, which rests on the same currents, tests/test_second_methods.py::test_leakage_does_not_rest_on_the_solver_floor ran and passes: at tt and 27 C the leakage stays at 14.922 pA when gmin and abstol drop tenfold, against 23.92 pA (a scratch run of the bench without the option line) with the default options. The DRV test (DRV moving by less than 5 mV when both options drop tenfold) and the transient hold are not written, since DRV is not built.
    * - 2
      - The planted fault (pull-down shrunk to the access width) was aimed at the nominal read SNM row, which such a cell still meets, so the faults check could never catch it.
      - high
@@ -56,7 +56,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The read-current second method with a 100 fF load timed a 33 ps window, and wordline coupling put its figure 8% low, so the test would fail or its tolerance would be loosened.
      - medium
      - A 1 pF load timed from VDD - 20 mV to VDD - 70 mV, with a 2% tolerance.
-     - tests/test_second_methods.py::test_read_current_by_bitline_discharge ran and passes. At ss and 125 C the discharge of 1 pF gave 139.155 uA against 139.765 uA from the DC bench, 0.44% apart.
+     - tests/test_second_methods.py::test_read_current_by_bitline_discharge ran and passes. At ss and 125 C the discharge of 1 pF gave 139.137 uA against 139.765 uA from the DC bench, 0.45% apart.
    * - 10
      - A forward-biased p-well at +0.4 V and 125 C turns on every n+ junction of the tile at 0 V, so the tile draws about as much from VNB as one cell's read current, which the plan did not report.
      - medium

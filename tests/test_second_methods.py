@@ -3,7 +3,7 @@ import pytest
 
 from coasize import sizing
 from coasize.measure import ncurve, wrdata, write
-from spicerun import BENCHES, SIZING, bench, limit_figures, run, supply
+from spicerun import BENCHES, SIZING, bench, finish, limit_figures, run, start, supply
 
 WRITE_OFFSET = 0.02
 READ_TOLERANCE = 0.02
@@ -124,30 +124,30 @@ def test_write_trip_current_by_injection(typical, tmp_path):
     trip = typical["ncurve"]["write_trip_current"] * 1e-6
     vdd = supply("tt")
     cells = {"over": trip * (1 + INJECTION_STEP), "under": trip * (1 - INJECTION_STEP)}
-    lines = [
-        "dense6t DC current drawn from q either side of the write-trip current",
-        f"vsupply vdd 0 {vdd}",
-        f"vramp ramp 0 0",
-    ]
+
+    # one deck per cell: in a shared sweep the step where one cell flips can carry the other over
+    started = {}
     for cell, current in cells.items():
-        lines += [
+        lines = [
+            f"dense6t DC current drawn from q, {cell} the write-trip current",
+            f"vsupply vdd 0 {vdd}",
+            "vramp ramp 0 0",
             f"x{cell} vdd vdd vdd vdd 0 vdd 0 dense6t_cell",
             f"g{cell} x{cell}.q 0 ramp 0 {current:.6e}",
             f".nodeset v(x{cell}.q)={vdd} v(x{cell}.qb)=0",
-        ]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "dc vramp 0 1 1m",
-    ]
-    for cell in cells:
-        lines += [
+            ".control",
+            "set num_threads=1",
+            "dc vramp 0 1 1m",
             f"let {cell}_q = v(x{cell}.q)[length(v(x{cell}.q)) - 1]",
             f"let {cell}_qb = v(x{cell}.qb)[length(v(x{cell}.qb)) - 1]",
             f"print {cell}_q {cell}_qb",
+            ".endc",
+            ".end",
         ]
-    lines += [".endc", ".end"]
-    figures = run("\n".join(lines), tmp_path, "tt", 27)
+        started[cell] = start("\n".join(lines), tmp_path / cell, "tt", 27)
+    figures = {}
+    for cell in cells:
+        figures.update(finish(started[cell]))
 
     print(f"write-trip current {trip * 1e6:.3f} uA, q and qb at full injection: over {figures['over_q']:.3f} {figures['over_qb']:.3f} V, under {figures['under_q']:.3f} {figures['under_qb']:.3f} V")
     assert final_state(figures, "over") == "flipped", f"{cells['over'] * 1e6:.3f} uA drawn from q did not flip the cell"
