@@ -68,6 +68,20 @@ def _rotated(name, q, qb):
     return u, v
 
 
+def overlap(u_a, v_a, u_b, v_b):
+    """Both rotated curves on the points of either within their common span, or None without one.
+
+    The curves are straight between their points, so the widest or narrowest gap lies on one of them.
+    """
+    low = max(u_a[0], u_b[0])
+    high = min(u_a[-1], u_b[-1])
+    if not low < high:
+        return None
+    u = np.union1d(u_a, u_b)
+    u = u[(u >= low) & (u <= high)]
+    return u, np.interp(u, u_a, v_a), np.interp(u, u_b, v_b)
+
+
 def squares(q_forced, qb_read, qb_forced, q_read):
     """Largest squares in the two butterfly lobes.
 
@@ -90,16 +104,10 @@ def squares(q_forced, qb_read, qb_forced, q_read):
     u_a, v_a = _rotated("curve A (q forced)", q_a, qb_a)
     u_b, v_b = _rotated("curve B (qb forced)", q_b, qb_b)
 
-    low = max(u_a[0], u_b[0])
-    high = min(u_a[-1], u_b[-1])
-    if not low < high:
+    common = overlap(u_a, v_a, u_b, v_b)
+    if common is None:
         raise ButterflyError("the two curves do not overlap along the rotated axis")
-
-    # both curves are straight between their points, so the widest gap lies on a point of one of them
-    u = np.union1d(u_a, u_b)
-    u = u[(u >= low) & (u <= high)]
-    v_a = np.interp(u, u_a, v_a)
-    v_b = np.interp(u, u_b, v_b)
+    u, v_a, v_b = common
     gap = v_a - v_b
 
     sign = np.sign(gap)

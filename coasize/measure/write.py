@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coasize.measure import wrdata
+from coasize.measure import butterfly, wrdata
 from coasize.measure.butterfly import Square
 
 SWEEP_FILE = "write_sweep.txt"
@@ -77,13 +77,10 @@ def noise_square(forced_q, read_qb, forced_qb, read_q):
         raise WriteError("a write butterfly curve folds back along the diagonal")
     u_second, v_second = u_second[::-1], v_second[::-1]
 
-    low, high = max(u_first[0], u_second[0]), min(u_first[-1], u_second[-1])
-    if high <= low:
+    common = butterfly.overlap(u_first, v_first, u_second, v_second)
+    if common is None:
         raise WriteError("the write butterfly curves do not overlap along the diagonal")
-    u = np.union1d(u_first, u_second)
-    u = u[(u >= low) & (u <= high)]
-    v_first = np.interp(u, u_first, v_first)
-    v_second = np.interp(u, u_second, v_second)
+    u, v_first, v_second = common
     gap = v_first - v_second
     gap = gap * np.sign(gap[np.argmax(np.abs(gap))])
 
