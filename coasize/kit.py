@@ -1,4 +1,5 @@
 import os
+import tomllib
 from pathlib import Path
 
 KIT = "sky130"
@@ -53,3 +54,14 @@ def model_section(process):
             elif not line.startswith("*"):
                 lines.append(line)
     raise ValueError(f"{library}: no section '.lib {process}'")
+
+
+def read_toml(path, error, what):
+    """A TOML file's table; a missing or unreadable file raises error with a message naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} file not found: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not valid TOML: {failure}") from None

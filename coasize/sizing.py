@@ -1,7 +1,5 @@
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from coasize import kit
 
@@ -91,11 +89,5 @@ def from_dict(data, source="sizing"):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"sizing file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML: {error}") from None
+    data = kit.read_toml(path, SizingError, "sizing")
     return from_dict(data, source=str(path))

@@ -1,5 +1,4 @@
-import tomllib
-from pathlib import Path
+from coasize import kit
 
 
 class SpecError(ValueError):
@@ -7,13 +6,7 @@ class SpecError(ValueError):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"specification file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML: {error}") from None
+    data = kit.read_toml(path, SpecError, "specification")
     rows = {}
     for row in data.get("spec", []):
         if "name" not in row or "figure" not in row:

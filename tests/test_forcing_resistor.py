@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from coasize import kit  # noqa: E402
+from coasize.measure import wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 BUTTERFLY_DECK = CASES / "hold_butterfly_idle.sp"
@@ -19,29 +20,6 @@ TRANSIENT_DECK = CASES / "hold_transient.sp"
 
 ROOT2 = math.sqrt(2.0)
 IDLE_SOURCES = ("ground", "supply", "tracking")
-
-
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields against {len(names)} names")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
-    if not rows:
-        raise ValueError(f"{path}: no data rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not finite")
-    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def lobe_squares(forced, free_q_forced, free_qb_forced, points=4001, floor=1e-7):
@@ -247,9 +225,9 @@ def test_garbled_wrdata_fails(tmp_path):
     path = tmp_path / "garbled.txt"
     path.write_text(" v-sweep v(vdd)\n 0.0 0.4\n 0.01 nan-ish\n")
     with pytest.raises(ValueError):
-        read_wrdata(path)
-    with pytest.raises(FileNotFoundError):
-        read_wrdata(tmp_path / "missing.txt")
+        wrdata.read(path)
+    with pytest.raises(ValueError, match="file not found"):
+        wrdata.read(tmp_path / "missing.txt")
 
 
 # the deck at ss and -40 C
@@ -265,7 +243,7 @@ def test_butterfly_deck_matches_its_generator():
 def hold_tables(tmp_path_factory):
     run_dir = tmp_path_factory.mktemp("hold_butterfly")
     run_ngspice(BUTTERFLY_DECK, run_dir)
-    return read_wrdata(run_dir / "hold_gmin18.txt"), read_wrdata(run_dir / "hold_gmin19.txt")
+    return wrdata.read(run_dir / "hold_gmin18.txt"), wrdata.read(run_dir / "hold_gmin19.txt")
 
 
 @pytest.fixture(scope="module")

@@ -8,10 +8,11 @@ class VectorFileError(ValueError):
     pass
 
 
-def read(path, names, least_rows=2):
+def read(path, names=None, least_rows=2):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    The first column is the sweep scale. names lists the vectors expected after it, in order.
+    The first column is the sweep scale. names lists the vectors expected after it, in order;
+    without names every vector after the scale is returned under its header name.
     """
     path = Path(path)
     if not path.is_file():
@@ -21,6 +22,8 @@ def read(path, names, least_rows=2):
         raise VectorFileError(f"{path}: file is empty")
 
     header = lines[0].split()
+    if names is None:
+        names = header[1:]
     if header[1:] != list(names):
         raise VectorFileError(f"{path}: columns are {header}, expected a scale and then {list(names)}")
 
