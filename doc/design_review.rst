@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. A second review of the plan (issue 6) added the cases 12 to 14, whose figures stand in doc/second_review_cases.rst. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. A second review of the plan (issue 6) added the cases 12 to 14, whose figures stand in doc/second_review_cases.rst. A review of the plan after the dense cell raised the findings S1 to S5, which have a table of their own below. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The planted fault (pull-down shrunk to the access width) was aimed at the nominal read SNM row, which such a cell still meets, so the faults check could never catch it.
      - high
      - The fault entry names ``spec:read_snm_mismatch``, and the budget prices its 80 runs, rebuild and extraction.
-     - The faults check of ``signoff run signoff/dense6t.toml`` ran with the entry ``pulldown_to_access``. The faulted copy read 0.0773 V at sf, 125 C, sample 40 against the 0.12 V limit, with 3 of 80 samples under it, so the fault is caught.
+     - The faults check of ``signoff run signoff/dense6t.toml`` has two entries for the patch. ``pulldown_to_access`` fails on read_snm_mismatch and ``pulldown_to_access_3sigma`` on read_snm_3sigma, the project's own row of read SNM at the mean less three sigma over the same samples, kept in signoff/dense6t.rows.toml. Under the fixed seed both are caught, with 0.0773 V at sf, 125 C, sample 40 for the first and 0.0888 V at sf and 125 C for the second. The least of 80 draws is not caught under every seed, while the three-sigma row was caught at every seed tried, as the section Fault score under new draws shows.
    * - 3
      - The fault redraws the cell, and signoff keeps only the nets labelled in the top cell. The benches' probes on ``xdut.q`` and ``xdut.qb`` then reach floating nodes, so the butterfly collapses and the row reads zero or the post script crashes.
      - high
@@ -75,10 +75,96 @@ The design review of the architecture looked for faults in ordinary operation, i
    * - 13
      - The budget priced a run at 4.5 s, while a one-cell run with the kit's library took 6.5 s to 7.7 s here, and it left out the post script that starts after about 530 runs of each design. Recounted, sign-off of both designs needs about 79 minutes on 2 cores before installation, tests and builds. The bisection fallback only shortens the 51-step sweep, which is 0.4 s to 0.6 s of each DRV run, so it saves about 2.4 CPU minutes per design.
      - medium
-     - The budget counts the measured load and post start-up of every run. The fallback cuts load time instead: a library file holding only the corner in use loaded in 0.5 s and gave the same operating point to seven digits.
+     - The budget counts the measured load and post start-up of every run. The fallback cuts load time instead, since a library file holding only the corner in use loaded in 0.5 s and gave the same operating point to seven digits.
      - The timed runs in doc/second_review_cases.rst, section CI budget. The DRV bench and the second design are not built, so the full budget has not been timed.
    * - 14
      - The plan lets VNB reach -1.0 V at a 0.5 V retention supply and return to 0 V for reads at 1.8 V, with no order between the two. Raising VDD before VNB returns, lowering VNB before VDD on entry, or leaving the bitlines precharged to 1.8 V in retention puts 2.8 V between a storage node or bitline and the p-well.
      - medium
      - The 1.95 V limit binds VDD, BL, BLB and WL against VNB at all times. VNB moves only while those pins are low, and the bitlines follow the cell supply down.
      - The body-bias study, whose pending row coasize:study:body_bias now carries the rule. It is not built, so nothing has run yet.
+
+Fault score under new draws
+---------------------------
+
+signoff draws the mismatch samples from a fixed seed, so CI always sees the same 80 samples of the faulted cell. ``signoff run signoff/dense6t.toml --only spec,faults -j 3 --seed SEED`` was run at commit 15bc57a for five seeds, to score how each fault entry fares under draws that CI never sees. The score gates nothing. The figures are those of the faulted cell at sf and 125 C, where both entries find their least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Least of 80, read_snm_mismatch
+     - pulldown_to_access
+     - Mean less three sigma, read_snm_3sigma
+     - pulldown_to_access_3sigma
+   * - fixed (CI)
+     - 0.0773 V
+     - caught
+     - 0.0888 V
+     - caught
+   * - 20261225
+     - 0.1298 V, sample 612250038
+     - missed
+     - 0.1040 V
+     - caught
+   * - 101
+     - 0.1027 V
+     - caught
+     - 0.0942 V
+     - caught
+   * - 202
+     - 0.1194 V
+     - caught
+     - 0.1117 V
+     - caught
+   * - 303
+     - 0.0956 V
+     - caught
+     - 0.0894 V
+     - caught
+   * - 404
+     - 0.1167 V
+     - caught
+     - 0.0927 V
+     - caught
+
+Over the five new seeds pulldown_to_access was caught four times and missed once, by the survivor that the review of dense6t found (seed 20261225, 0.1298 V at sf, 125 C, sample 612250038). pulldown_to_access_3sigma was caught five times and missed none. Its closest draw, seed 202, left the faulted cell 8 mV under the limit, so the entry is not certain under every draw either. Over the six runs the faulted cell's mean less three sigma at sf and 125 C averaged 0.097 V with a standard deviation of 9 mV, so the limit lies about 2.5 such deviations above it. The healthy cell read 0.270 V to 0.286 V at sf and 0.300 V to 0.318 V at ff on the same row, in the same runs.
+
+Second round
+------------
+
+The plan was reviewed again after the dense cell landed (findings S1 to S5). Parts that do not exist yet are named by the issue that builds them, and nothing of those has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The default sweep, priced from the measured cost of a butterfly, needs at least 71 minutes on 8 cores, mostly in a retention stage that the plan had priced at a tenth of its cost, against a goal of 10 minutes.
+     - high
+     - Stages are counted in CPU seconds from the runs. DRV is found by bisection on the supply, the nominal stage computes it for every survivor, and the mismatch stage runs in set order and lists the survivors it did not reach as not screened.
+     - Not built. Issue 9 builds the nominal stage and its CPU count, and issue 11 the default sweep run whose wall time and stage costs go into the README.
+   * - S2
+     - A DRV run on a 10 mV grid with 1 mV refinement costs about 16 s, so the 320 drv runs of one design take about 84 CPU minutes and break the CI budget.
+     - high
+     - The bench bisects the supply with the forced sweep scaled to it, about 0.7 s a run. The 10 mV curve of the lobe is made outside CI for the datasheet.
+     - Not built. Issue 10 builds the retention bench with a test of the bisection against a fine scan within 2 mV, and writes the measured drv time into the README.
+   * - S3
+     - The retention stage was ordered by a nominal DRV that no stage computed, its second method compared instances of one deck with signoff's samples as if they were the same draws, and seeds tied to the deck index redrew every later candidate when an axis grew.
+     - high
+     - The nominal stage writes DRV at the eight conditions of the drv row. The mismatch stage is compared with signoff by the mean and sigma over 40 samples. Each candidate's seed comes from the sweep's seed and its sizing.
+     - Not built. Issue 9 builds the seeds with a test that adding a candidate leaves every other candidate's figures and seed unchanged, issue 10 the nominal DRV column, and issue 11 the mean and sigma comparison.
+   * - S4
+     - The three-sigma read SNM row and the mismatch rows of write margin and read current were to live in the configuration, which the sweep does not read, so a faulted sizing under a new seed passed the sweep and failed sign-off.
+     - medium
+     - The project's own rows live in a file of their own that the configuration includes beside the locked file and the sweep reads. Set members that pass a sample row by less than the spread between draws are marked as marginal.
+     - signoff/dense6t.rows.toml holds read_snm_3sigma, write_margin_mismatch and read_current_mismatch, and ``signoff run signoff/dense6t.toml`` judges them (see README, Sign-off). The sweep's reading of the file, with a test that its rows equal the configuration's binding rows, comes with issue 9, and the marginal marks with issue 11.
+   * - S5
+     - With many candidates in one DC analysis, one candidate that does not converge stops the analysis and fails the whole deck, so a different cell can be chosen with "failed deck" as the only trace.
+     - medium
+     - A failing deck is split in halves and rerun until the candidate that fails alone is found, only that one is marked failed with ngspice's message, and the reruns are counted.
+     - Not built. Issue 9 builds the split with a test that a deck with one failing candidate gives figures for every other one.
