@@ -12,24 +12,27 @@ def _layer(layout, name):
 
 def extract(layout, cell):
     """Nets of one cell from tap up to second metal, named by the labels on li and metal."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    regions = {name: l2n.make_polygon_layer(_layer(layout, name), name) for name in STACK}
-    texts = {name: l2n.make_text_layer(_layer(layout, f"{name}.label"), f"{name}.label") for name in LABELLED}
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {name: extraction.make_polygon_layer(_layer(layout, name), name) for name in STACK}
+    texts = {name: extraction.make_text_layer(_layer(layout, f"{name}.label"), f"{name}.label")
+             for name in LABELLED}
     for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(regions[lower], regions[upper])
+        extraction.connect(regions[lower], regions[upper])
     for name in STACK:
-        l2n.connect(regions[name])
+        extraction.connect(regions[name])
     for name in LABELLED:
-        l2n.connect(regions[name], texts[name])
-    l2n.extract_netlist()
-    return l2n, regions
+        extraction.connect(regions[name], texts[name])
+    extraction.extract_netlist()
+    return extraction, regions
 
 
 def strap_report(layout, cell):
-    """Problems of a strap cell: the names of its labelled nets must be distinct, and the taps
-    must reach the rails of their wells. Returns a list of messages, empty when the strap is right."""
-    l2n, regions = extract(layout, cell)
-    circuit = l2n.netlist().circuit_by_name(cell.name)
+    """Problems of a strap cell as messages, none when it is right.
+
+    Each labelled net carries one name, and each tap is on the rail of its well.
+    """
+    extraction, regions = extract(layout, cell)
+    circuit = extraction.netlist().circuit_by_name(cell.name)
     if circuit is None:
         return [f"{cell.name}: no circuit extracted"]
     problems = []
@@ -45,7 +48,7 @@ def strap_report(layout, cell):
         problems.append(f"{cell.name}: no tap")
     for polygon in taps.each():
         wanted = "VDD" if not (db.Region(polygon) & nwell).is_empty() else "VSS"
-        net = l2n.probe_net(regions["tap"], polygon.bbox().center())
+        net = extraction.probe_net(regions["tap"], polygon.bbox().center())
         name = net.name if net is not None else None
         if name != wanted:
             problems.append(f"{cell.name}: tap at {polygon.bbox().center()} is on {name or 'no net'}, not {wanted}")

@@ -16,7 +16,7 @@ def _shape_lines(polygon, dbu, indent):
     if polygon.is_box():
         box = polygon.bbox()
         return [f"{indent}RECT {_um(box.left, dbu)} {_um(box.bottom, dbu)} {_um(box.right, dbu)} {_um(box.top, dbu)} ;"]
-    points = " ".join(f"{_um(pt.x, dbu)} {_um(pt.y, dbu)}" for pt in polygon.each_point_hull())
+    points = " ".join(f"{_um(point.x, dbu)} {_um(point.y, dbu)}" for point in polygon.each_point_hull())
     return [f"{indent}POLYGON {points} ;"]
 
 
@@ -56,13 +56,13 @@ def macro(layout, cell, plan, role):
     dbu = layout.dbu
     box = cell.bbox()
     pins, obstructions = nets(layout, cell)
-    klass = "CORE" if role == "cell" else "CORE WELLTAP"
+    cell_class = "CORE" if role == "cell" else "CORE WELLTAP"
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         f"MACRO {cell.name}",
-        f"  CLASS {klass} ;",
+        f"  CLASS {cell_class} ;",
         f"  FOREIGN {cell.name} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
