@@ -237,8 +237,10 @@ TAP_HALF = HALF + RULES["licon.7"]
 # is met left and right of the contact. 0.33 um leaves 0.08 um of tap above and below it.
 TAP_HEIGHT = 0.33
 
-STRAP_WIDTH = 1.2
-STRAP_LINE = (0.14, 0.4)
+# straps as wide as bitlines
+STRAP_LINE = (RULES["m2.2"] / 2, RULES["m2.2"] / 2 + RULES["via.1a"] + 2 * RULES["m2.4"])
+# The lone strap's n-well sets the width (nwell.1).
+STRAP_WIDTH = snap_up(max(2 * STRAP_LINE[1] + RULES["m2.2"], 2 * TAP_HALF + RULES["difftap.3"], RULES["nwell.1"]))
 
 
 def draw_strap(painter, plan):
