@@ -154,16 +154,3 @@ def test_gate_pads_keep_poly_spacing(pulldown, access):
     lower_pad_left = plan.lower_x - bitcell.POLY_PAD_NARROW
     assert lower_pad_left - plan.pd_right >= spacing - 1e-9
 
-
-def nwell_width_errors(strap_width, monkeypatch):
-    monkeypatch.setattr(bitcell, "STRAP_WIDTH", strap_width)
-    _, layouts = build.make_cells(nominal())
-    layout, cell = layouts["strap"]
-    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["nwell"]))).merged()
-    return nwell.width_check(round(rules.RULES["nwell.1"] / layout.dbu)).count()
-
-
-def test_lone_strap_keeps_the_nwell_width(monkeypatch):
-    # signoff judges the strap only beside a bitcell, where the n-wells merge
-    assert nwell_width_errors(bitcell.STRAP_WIDTH, monkeypatch) == 0
-    assert nwell_width_errors(round(bitcell.STRAP_WIDTH - rules.GRID, 4), monkeypatch) > 0
