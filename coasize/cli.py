@@ -8,7 +8,7 @@ from coasize.layout import build
 from coasize.layout.bitcell import LayoutError
 from coasize.measure import butterfly, ncurve, wrdata, write
 
-PLOT_KINDS = ("butterfly", "write", "ncurve")
+PLOT_KINDS = ("butterfly", "write", "write_butterfly", "ncurve")
 
 
 def command_netlist(args):

@@ -57,11 +57,21 @@ def model_section(process):
 
 
 def read_toml(path, error, what):
-    """A TOML file's table; a missing or unreadable file raises error with a message naming it."""
+    """A TOML file's table. A file that is missing, unreadable, not UTF-8 text or not TOML raises error naming it."""
     path = Path(path)
     if not path.is_file():
         raise error(f"{what} file not found: {path}")
     try:
-        return tomllib.loads(path.read_text())
+        data = path.read_bytes()
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure.strerror})") from None
+    if b"\0" in data:
+        raise error(f"{path}: a binary file, not TOML text")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as failure:
+        raise error(f"{path}: not UTF-8 text, byte 0x{data[failure.start]:02x} at offset {failure.start}") from None
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as failure:
         raise error(f"{path}: not valid TOML: {failure}") from None

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot
 from matplotlib.patches import Rectangle
 
-from coasize.measure import butterfly, ncurve, write
+from coasize.measure import butterfly, ncurve, write, write_butterfly
 
 SIZE = (9.0, 4.5)
 DPI = 100
@@ -45,22 +45,28 @@ def butterfly_figure(run_dir):
 
 
 def write_figure(run_dir):
-    (bitline, q, qb), curves = write.curves(run_dir)
-    margin = write.write_margin(bitline, q, qb)
-    square = write.noise_square(*curves)
+    bitline, q, qb, supply = write.curves(run_dir)
+    margin = write.margin(run_dir)
 
-    figure, (sweep, panel) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI, layout="constrained")
-    sweep.plot(bitline, q, color=FIRST, label="q")
-    sweep.plot(bitline, qb, color=SECOND, label="qb")
-    sweep.axvline(margin, color=MARK, linestyle="--", label=f"write margin, BL = {margin:.3f} V")
-    sweep.set_xlabel("BL (V), swept down from the supply")
-    sweep.set_ylabel("q and qb (V)")
-    sweep.set_title("falling BL sweep")
-    sweep.grid(alpha=0.3)
-    sweep.legend(loc="center right", fontsize="small")
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI, layout="constrained")
+    axes.plot(bitline, q, color=FIRST, label="q")
+    axes.plot(bitline, qb, color=SECOND, label="qb")
+    axes.axvline(margin, color=MARK, linestyle="--", label=f"write margin, BL = {margin:.3f} V")
+    axes.set_xlabel(f"BL (V), swept down from the {supply:g} V supply")
+    axes.set_ylabel("q and qb (V)")
+    axes.set_title("falling BL sweep")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="center right", fontsize="small")
+    return figure
 
-    _butterfly_panel(panel, curves, square, "WNM")
-    panel.set_title("write butterfly, BL at ground")
+
+def write_butterfly_figure(run_dir):
+    forced_q, read_qb, forced_qb, read_q, _ = write_butterfly.curves(run_dir)
+    square = write_butterfly.square(run_dir)
+
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI, layout="constrained")
+    _butterfly_panel(axes, (forced_q, read_qb, forced_qb, read_q), square, "WNM")
+    axes.set_title("write butterfly, BL at ground")
     return figure
 
 
@@ -113,7 +119,12 @@ def ncurve_figure(run_dir):
     return figure
 
 
-FIGURES = {"butterfly": butterfly_figure, "write": write_figure, "ncurve": ncurve_figure}
+FIGURES = {
+    "butterfly": butterfly_figure,
+    "write": write_figure,
+    "write_butterfly": write_butterfly_figure,
+    "ncurve": ncurve_figure,
+}
 
 
 def write_png(kind, run_dir, png, title=None):

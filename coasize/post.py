@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-KINDS = ("butterfly", "write", "currents", "ncurve")
+# benches whose figures need the wrdata files read, each served by the module of its name
+KINDS = ("butterfly", "write", "write_butterfly", "ncurve")
 
 
 def main(argv=None):

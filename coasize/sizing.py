@@ -10,6 +10,7 @@ class SizingError(ValueError):
 
 WIDTH_KEYS = ("pullup_width", "access_width", "pulldown_width")
 FLAVOUR_KEYS = ("pulldown_flavour", "access_flavour")
+TOP_KEYS = ("name", "kit", "sizing")
 
 
 @dataclass(frozen=True)
@@ -59,12 +60,16 @@ def check(sizing):
 def from_dict(data, source="sizing"):
     if not isinstance(data, dict):
         raise SizingError(f"{source}: not a table")
+    for key, value in data.items():
+        if key not in TOP_KEYS:
+            where = f"table [{key}]" if isinstance(value, dict) else f"key '{key}' at the top level"
+            raise SizingError(f"{source}: unknown {where}, where only name, kit and the table [sizing] may stand")
     name = data.get("name")
     if not isinstance(name, str) or not name.isidentifier():
         raise SizingError(f"{source}: key 'name' is missing or not a plain name")
     kit_name = data.get("kit")
     if kit_name != kit.KIT:
-        raise SizingError(f"{source}: key 'kit' is {kit_name!r}; coasize knows only {kit.KIT!r}")
+        raise SizingError(f"{source}: key 'kit' is {kit_name!r}, and coasize knows only {kit.KIT!r}")
     table = data.get("sizing")
     if not isinstance(table, dict):
         raise SizingError(f"{source}: table [sizing] is missing")

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from coasize import kit  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "dense6t.limits.toml"
+ROWS = ROOT / "signoff" / "dense6t.rows.toml"
 SCHEMATIC = ROOT / "cells" / "dense6t" / "dense6t_cell.spice"
 SIZING = ROOT / "cells" / "dense6t" / "sizing.toml"
 BENCHES = ROOT / "benches" / "dense6t"
@@ -28,8 +29,9 @@ def limits():
 
 
 def limit_figures(bench):
-    """Names that the limits file expects the bench to print."""
-    return {row["figure"].split(".", 1)[1] for row in limits()["spec"] if row["figure"].startswith(f"{bench}.")}
+    """Names that the rows of the limits file and of the project's own rows file expect the bench to print."""
+    rows = limits()["spec"] + tomllib.loads(ROWS.read_text())["spec"]
+    return {row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith(f"{bench}.")}
 
 
 def supply(process):
@@ -40,7 +42,7 @@ def supply(process):
 
 
 def header(process, temp):
-    """What signoff puts in front of a bench: models, cell, supply and temperature."""
+    """The models, cell, supply and temperature that signoff puts in front of a bench."""
     return [
         *kit.model_section(process),
         f".include {SCHEMATIC}",

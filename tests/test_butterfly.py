@@ -87,23 +87,53 @@ def test_just_past_the_read_limit(offset, smaller_first):
 def test_one_lobe_is_an_error():
     one_crossing = curves([(-1.3, -0.05), (-1.2, 0.0), (-0.6, 0.3), (0.0, 0.2),
                            (0.6, 0.3), (1.2, 0.1), (1.3, 0.05)])
-    with pytest.raises(ValueError, match="cross 1 times, not 3, so the cell is not bistable"):
+    with pytest.raises(ValueError, match="cross once, not three times, so the cell is not bistable"):
         butterfly.square(*one_crossing)
 
 
 def test_curves_that_meet_at_the_stable_points_only_are_an_error():
     no_tails = curves([(-1.3, 0.0), (-0.6, 0.3), (0.0, 0.0), (0.6, -0.3), (1.3, 0.0)])
-    with pytest.raises(ValueError, match="not 3"):
+    with pytest.raises(ValueError, match="not three times"):
         butterfly.square(*no_tails)
 
 
 def test_unconnected_probes_are_an_error():
-    # a forced node that reaches no device reads back the forcing voltage (design review finding 3)
+    # a forced node that reaches no device reads back the forcing voltage
     sweep = np.linspace(-0.09, 1.89, 200)
     with pytest.raises(ValueError, match="turns back along the rotated axis"):
         butterfly.square(sweep, sweep, sweep, sweep)
-    with pytest.raises(ValueError, match="cross 1 times"):
+    with pytest.raises(ValueError, match="cross once"):
         butterfly.square(sweep, np.zeros_like(sweep), sweep, np.zeros_like(sweep))
+
+
+def cut(forced, read, top):
+    """A rising curve ended at the forced voltage top, its read voltage there interpolated."""
+    kept = forced < top
+    return np.append(forced[kept], top), np.append(read[kept], np.interp(top, forced, read))
+
+
+@pytest.mark.parametrize("curve", ["A", "B"])
+@pytest.mark.parametrize("short", [0.0, 1e-6])
+def test_forced_range_just_either_side_of_the_other_curves_reading(curve, short):
+    q_forced, qb_read, qb_forced, q_read = two_lobes(0.2, 0.3)
+    if curve == "A":
+        q_forced, qb_read = cut(q_forced, qb_read, q_read.max() - short)
+    else:
+        qb_forced, q_read = cut(qb_forced, q_read, qb_read.max() - short)
+
+    if short:
+        with pytest.raises(ValueError, match=f"curve {curve} .*: the forced q?b? runs from .* short of the"):
+            butterfly.square(q_forced, qb_read, qb_forced, q_read)
+    else:
+        assert butterfly.square(q_forced, qb_read, qb_forced, q_read) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_read_curve_cut_short_is_an_error(case_copy):
+    path = case_copy / "read_q.txt"
+    path.write_text("".join(f"{line}\n" for line in path.read_text().splitlines()[:700]))
+    with pytest.raises(ValueError, match=r"read_q.txt and read_qb.txt: curve A \(q forced\): the forced q runs "
+                                          r"from -0.09 V to 1.166 V, short of the .* V to 1.8 V that curve B reads on q"):
+        butterfly.post(case_copy)
 
 
 def test_nan_is_an_error():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from coasize.measure import ncurve, wrdata
+from coasize.measure import ncurve
+from curves import save
 from spicerun import limits
 
 STEP = 1e-3
@@ -16,11 +17,6 @@ def curve(knots):
 
 def read_curve(low=0.15, peak=400e-6, trip=0.8, trough=30e-6, high=1.8):
     return curve([(0, -250e-6), (low, 0), ((low + trip) / 2, peak), (trip, 0), ((trip + high) / 2, -trough), (high, 0), (high + 0.02, 2e-6)])
-
-
-def write_file(folder, voltage, current, header="v-sweep v(xdut.q) current_into_q"):
-    lines = [header] + [f"{v:.8e} {v:.8e} {i:.8e}" for v, i in zip(voltage, current)]
-    (folder / ncurve.VECTOR_FILE).write_text("\n".join(lines) + "\n")
 
 
 def test_figures_of_a_read_curve():
@@ -61,109 +57,38 @@ def test_the_ncurve_rows_have_no_limit_to_step_past():
         )
 
 
-def test_one_crossing_fails():
-    voltage, current = curve([(0, -250e-6), (0.9, 0), (1.82, 100e-6)])
-
-    with pytest.raises(ncurve.NCurveError, match="crosses zero 1 times"):
-        ncurve.analyse(voltage, current)
-
-
-def test_two_crossings_fail():
-    voltage, current = curve([(0, -250e-6), (0.15, 0), (0.5, 400e-6), (0.8, 0), (1.3, -30e-6), (1.82, -1e-9)])
-
-    with pytest.raises(ncurve.NCurveError, match="crosses zero 2 times"):
-        ncurve.analyse(voltage, current)
+@pytest.mark.parametrize("knots, message", [
+    ([(0, -250e-6), (0.9, 0), (1.82, 100e-6)], "crosses zero once"),
+    ([(0, -250e-6), (0.15, 0), (0.5, 400e-6), (0.8, 0), (1.3, -30e-6), (1.82, -1e-9)], "crosses zero twice"),
+    ([(0, -250e-6), (0.1, 0), (0.2, 1e-6), (0.3, 0), (0.4, -1e-6), (0.5, 0),
+      (0.6, 1e-6), (0.8, 0), (1.3, -30e-6), (1.8, 0), (1.82, 1e-6)], "crosses zero 5 times"),
+])
+def test_other_than_three_crossings_fail(knots, message):
+    with pytest.raises(ncurve.NCurveError, match=message):
+        ncurve.analyse(*curve(knots))
 
 
-def test_five_crossings_fail():
-    voltage, current = curve([(0, -250e-6), (0.1, 0), (0.2, 1e-6), (0.3, 0), (0.4, -1e-6), (0.5, 0),
-                              (0.6, 1e-6), (0.8, 0), (1.3, -30e-6), (1.8, 0), (1.82, 1e-6)])
-
-    with pytest.raises(ncurve.NCurveError, match="crosses zero 5 times"):
-        ncurve.analyse(voltage, current)
-
-
-def test_curve_that_starts_positive_fails():
-    voltage, current = read_curve()
-
-    with pytest.raises(ncurve.NCurveError, match="not negative"):
-        ncurve.analyse(voltage, -current)
-
-
-def test_nan_fails():
+def nan_curve():
     voltage, current = read_curve()
     current[500] = np.nan
-
-    with pytest.raises(ncurve.NCurveError, match="NaN"):
-        ncurve.analyse(voltage, current)
+    return voltage, current
 
 
-def test_too_few_points_fail():
-    with pytest.raises(ncurve.NCurveError, match="at least"):
-        ncurve.analyse([0.0, 0.9, 1.8], [-1e-4, 1e-4, -1e-5])
-
-
-def test_falling_voltage_fails():
-    voltage, current = read_curve()
-
-    with pytest.raises(ncurve.NCurveError, match="does not rise"):
-        ncurve.analyse(voltage[::-1], current[::-1])
+@pytest.mark.parametrize("found, message", [
+    ((read_curve()[0], -read_curve()[1]), "not negative, so the cell is not at read bias"),
+    (nan_curve(), "NaN"),
+    (([0.0, 0.9, 1.8], [-1e-4, 1e-4, -1e-5]), "3 points, at least 10 needed"),
+    (tuple(column[::-1] for column in read_curve()), "does not rise"),
+])
+def test_bad_curve_fails(found, message):
+    with pytest.raises(ncurve.NCurveError, match=message):
+        ncurve.analyse(*found)
 
 
 def test_post_reads_the_vector_file(tmp_path):
-    write_file(tmp_path, *read_curve())
+    save(tmp_path / ncurve.VECTOR_FILE, "v-sweep v(xdut.q) current_into_q", read_curve())
     figures = ncurve.post(tmp_path)
 
     assert list(figures) == ["write_trip_current", "static_voltage_noise_margin", "static_current_noise_margin", "write_trip_voltage"]
     assert figures["write_trip_current"] == pytest.approx(30.0, rel=1e-6)
     assert figures["static_current_noise_margin"] == pytest.approx(400.0, rel=1e-6)
-
-
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(wrdata.VectorFileError, match="ncurve.txt: file not found"):
-        ncurve.post(tmp_path)
-
-
-def test_wrong_columns_fail(tmp_path):
-    write_file(tmp_path, *read_curve(), header="v-sweep v(xdut.qb) current_into_q")
-
-    with pytest.raises(wrdata.VectorFileError, match="columns are"):
-        ncurve.post(tmp_path)
-
-
-def test_garbled_number_fails(tmp_path):
-    write_file(tmp_path, *read_curve())
-    path = tmp_path / ncurve.VECTOR_FILE
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e-", "x-", 1)
-    path.write_text("\n".join(lines) + "\n")
-
-    with pytest.raises(wrdata.VectorFileError, match=":101: not a number"):
-        ncurve.post(tmp_path)
-
-
-def test_short_row_fails(tmp_path):
-    write_file(tmp_path, *read_curve())
-    path = tmp_path / ncurve.VECTOR_FILE
-    path.write_text(path.read_text() + "1.0 2.0\n")
-
-    with pytest.raises(wrdata.VectorFileError, match="2 fields where the header has 3"):
-        ncurve.post(tmp_path)
-
-
-def test_nan_in_file_fails(tmp_path):
-    write_file(tmp_path, *read_curve())
-    path = tmp_path / ncurve.VECTOR_FILE
-    lines = path.read_text().splitlines()
-    lines[50] = "5.0e-02 5.0e-02 nan"
-    path.write_text("\n".join(lines) + "\n")
-
-    with pytest.raises(wrdata.VectorFileError, match="not finite"):
-        ncurve.post(tmp_path)
-
-
-def test_empty_file_fails(tmp_path):
-    (tmp_path / ncurve.VECTOR_FILE).write_text("")
-
-    with pytest.raises(wrdata.VectorFileError, match="empty"):
-        ncurve.post(tmp_path)

@@ -7,7 +7,7 @@ import pytest
 from coasize import cli
 
 CASES = Path(__file__).resolve().parent / "cases"
-RUNS = {"butterfly": "butterfly_tt", "write": "write_tt27", "ncurve": "ncurve_tt27"}
+RUNS = {"butterfly": "butterfly_tt", "write": "write_tt27", "write_butterfly": "write_butterfly_tt27", "ncurve": "ncurve_tt27"}
 
 
 def png_size(path):
@@ -28,7 +28,8 @@ def test_each_kind_writes_a_png(tmp_path, capsys, kind):
 
 @pytest.mark.parametrize("kind, name", [
     ("butterfly", "hold_qb.txt"),
-    ("write", "write_forced_q.txt"),
+    ("write", "write_sweep.txt"),
+    ("write_butterfly", "write_forced_qb.txt"),
     ("ncurve", "ncurve.txt"),
 ])
 def test_missing_file_fails(tmp_path, capsys, kind, name):
@@ -37,7 +38,7 @@ def test_missing_file_fails(tmp_path, capsys, kind, name):
     png = tmp_path / "plot.png"
 
     assert cli.main(["plot", kind, str(run), str(png)]) == 2
-    assert capsys.readouterr().err == f"coasize: {run / name}: file not found; the deck did not write it\n"
+    assert capsys.readouterr().err == f"coasize: {run / name}: file not found (the deck did not write it)\n"
     assert not png.exists()
 
 
@@ -70,4 +71,16 @@ def test_curves_the_measurement_refuses_fail(tmp_path, capsys):
 
     assert cli.main(["plot", "butterfly", str(run), str(png)]) == 2
     assert capsys.readouterr().err.startswith("coasize: read_q.txt and read_qb.txt: ")
+    assert not png.exists()
+
+
+@pytest.mark.parametrize("kind, case, message", [
+    ("write", "write_sweep_second_point", "write_sweep.txt: the cell flips at BL = 1.799 V"),
+    ("write_butterfly", "write_butterfly_apart", "write_forced_q.txt and write_forced_qb.txt: the write butterfly curves never cross"),
+])
+def test_write_curves_the_measurement_refuses_fail(tmp_path, capsys, kind, case, message):
+    png = tmp_path / "plot.png"
+
+    assert cli.main(["plot", kind, str(CASES / "defects" / case), str(png)]) == 2
+    assert capsys.readouterr().err.startswith(f"coasize: {message}")
     assert not png.exists()

@@ -16,7 +16,7 @@ LINE = re.compile(r"^(\w+) = (\S+)$")
 
 def run_as_signoff(run_dir):
     # signoff starts the post script from the project's root with the python3 on PATH,
-    # which must be the virtual environment's (design review finding 6)
+    # which must be the virtual environment's
     venv_bin = Path(sys.executable).parent
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir), PATH=f"{venv_bin}{os.pathsep}{os.environ.get('PATH', '')}")
     assert Path(shutil.which("python3", path=env["PATH"])).parent == venv_bin

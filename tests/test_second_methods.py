@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from coasize import sizing
-from coasize.measure import ncurve, wrdata, write
+from coasize.measure import ncurve, wrdata, write, write_butterfly
 from spicerun import BENCHES, SIZING, bench, finish, limit_figures, run, start, supply
 
 WRITE_OFFSET = 0.02
@@ -20,9 +20,10 @@ LOOP_STEP = 5e-4
 def typical(tmp_path_factory):
     folder = tmp_path_factory.mktemp("typical")
     figures = {}
-    for name in ("write", "currents", "ncurve"):
+    for name in ("write", "write_butterfly", "currents", "ncurve"):
         figures[name] = bench(name, folder / name, "tt", 27)
     figures["write"].update(write.post(folder / "write"))
+    figures["write_butterfly"].update(write_butterfly.post(folder / "write_butterfly"))
     figures["ncurve"].update(ncurve.post(folder / "ncurve"))
     return figures
 
@@ -125,7 +126,7 @@ def test_write_trip_current_by_injection(typical, tmp_path):
     vdd = supply("tt")
     cells = {"over": trip * (1 + INJECTION_STEP), "under": trip * (1 - INJECTION_STEP)}
 
-    # one deck per cell: in a shared sweep the step where one cell flips can carry the other over
+    # one deck per cell, since in a shared sweep the step where one cell flips can carry the other over
     started = {}
     for cell, current in cells.items():
         lines = [
@@ -205,7 +206,7 @@ def loop_solutions(forced, offset):
 
 
 def test_write_noise_margin_by_seevinck_loop(typical, tmp_path):
-    margin = typical["write"]["write_noise_margin"]
+    margin = typical["write_butterfly"]["write_noise_margin"]
     vdd = supply("tt")
     cases = {"below": margin - NOISE_STEP, "above": margin + NOISE_STEP}
     lines = [

@@ -54,6 +54,20 @@ def test_bad_case_names_key(case, key):
         sizing.load(CASES / f"{case}.toml")
 
 
+@pytest.mark.parametrize("above, below, message", [
+    ("length = 0.15\n", "", "unknown key 'length' at the top level"),
+    ('pulldown_flavour = "svt"\n', "", "unknown key 'pulldown_flavour' at the top level"),
+    ("[sizng]\npullup_width = 0.42\n", "", r"unknown table \[sizng\]"),
+    ("", "[extra]\n", r"unknown table \[extra\]"),
+])
+def test_top_level_holds_only_name_kit_and_sizing(tmp_path, above, below, message):
+    path = tmp_path / "extra.toml"
+    path.write_text((CASES / "good.toml").read_text().replace("[sizing]", f"{above}[sizing]") + below)
+
+    with pytest.raises(sizing.SizingError, match=f"{path}: {message}"):
+        sizing.load(path)
+
+
 def test_missing_name(tmp_path):
     path = tmp_path / "no_name.toml"
     path.write_text((CASES / "good.toml").read_text().replace('name = "good"\n', ""))

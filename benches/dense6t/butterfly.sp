@@ -5,9 +5,8 @@ vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 vwl wl 0 {vdd}
 
-* Both forcing sources follow one sweep, as a fraction of vdd. It runs 5% past
-* both rails so that the stable points lie inside both curves and the
-* butterfly square finds all three crossings.
+* both forcing sources follow one sweep of a fraction of vdd, run 5% past both
+* rails so that the stable points and all three crossings lie inside both curves
 vfraction fraction 0 0
 eq forceq 0 fraction 0 {vdd}
 eqb forceqb 0 fraction 0 {vdd}

@@ -12,7 +12,9 @@ rforceq forceq xdut.q 1e12
 vforceqb forceqb 0 {vdd}
 rforceqb forceqb xdut.qb 1e12
 
-* channel leakage at 27 C is below the default gmin current of 1 pS at every junction
+* gmin and abstol far under their defaults for the tests that run this bench at 27 C, where
+* the channel leakage is below the default gmin current of 1 pS at every junction. The
+* leakage row itself runs at 125 C.
 .option gmin=1e-18 abstol=1e-18
 .csparam supply={vdd}
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}

@@ -14,9 +14,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Under read bias the high crossing sits at VDD itself, where the current is a leakage no
-* larger than the solver's abstol, so its sign cannot be trusted. Sweeping 20 mV past VDD,
-* where PU0 conducts back into the supply, makes that crossing a clear change of sign.
+* the sweep ends 20 mV past VDD, where PU0 conducts back into the supply, so that the high
+* crossing is a clear change of sign and not a leakage under abstol at VDD itself
 let stop = supply + 0.02
 dc vforceq 0 $&stop 1m
 let current_into_q = -i(vforceq)

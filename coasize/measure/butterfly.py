@@ -58,6 +58,19 @@ def _checked(name, forced, read):
     return forced, read
 
 
+def _covers(name, node, forced, other, read):
+    """The forced range of a node must hold every voltage that the other curve reads on it."""
+    if forced[0] > read.min() or forced[-1] < read.max():
+        raise ButterflyError(
+            f"{name}: the forced {node} runs from {forced[0]:.4g} V to {forced[-1]:.4g} V, short of the "
+            f"{read.min():.4g} V to {read.max():.4g} V that {other} reads on {node}"
+        )
+
+
+def times(count):
+    return {1: "once", 2: "twice"}.get(count, f"{count} times")
+
+
 def _rotated(name, q, qb):
     u = (q - qb) / ROOT2
     v = (q + qb) / ROOT2
@@ -101,6 +114,8 @@ def squares(q_forced, qb_read, qb_forced, q_read):
     """
     q_a, qb_a = _checked("curve A (q forced)", q_forced, qb_read)
     qb_b, q_b = _checked("curve B (qb forced)", qb_forced, q_read)
+    _covers("curve A (q forced)", "q", q_a, "curve B", q_b)
+    _covers("curve B (qb forced)", "qb", qb_b, "curve A", qb_a)
     u_a, v_a = _rotated("curve A (q forced)", q_a, qb_a)
     u_b, v_b = _rotated("curve B (qb forced)", q_b, qb_b)
 
@@ -115,7 +130,7 @@ def squares(q_forced, qb_read, qb_forced, q_read):
     changes = kept[1:][sign[kept[1:]] != sign[kept[:-1]]]
     if changes.size != 3:
         raise ButterflyError(
-            f"the butterfly curves cross {changes.size} times, not 3, so the cell is not bistable at this bias"
+            f"the butterfly curves cross {times(changes.size)}, not three times, so the cell is not bistable at this bias"
         )
 
     first, middle, last = changes
@@ -132,7 +147,7 @@ def lobes(q_forced, qb_read, qb_forced, q_read):
 
 
 def square(q_forced, qb_read, qb_forced, q_read):
-    """Static noise margin: the side of the square in the smaller lobe, in volts."""
+    """Static noise margin, the side of the square in the smaller lobe, in volts."""
     return min(lobes(q_forced, qb_read, qb_forced, q_read))
 
 

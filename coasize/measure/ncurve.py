@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coasize.measure import wrdata
+from coasize.measure import butterfly, wrdata
 
 VECTOR_FILE = "ncurve.txt"
 VOLTAGE = "v(xdut.q)"
@@ -61,12 +61,12 @@ def analyse(voltage, current):
     """
     voltage, current = check_curve(voltage, current)
     if current[0] >= 0:
-        raise NCurveError(f"the current into Q at {voltage[0]:g} V is {current[0]:.4g} A, not negative; the cell is not at read bias")
+        raise NCurveError(f"the current into Q at {voltage[0]:g} V is {current[0]:.4g} A, not negative, so the cell is not at read bias")
 
     found = crossings(voltage, current)
     if len(found) != 3:
         where = ", ".join(f"{point:.4f} V" for point, _ in found) or "none"
-        raise NCurveError(f"the N-curve crosses zero {len(found)} times ({where}); a bistable cell crosses three times")
+        raise NCurveError(f"the N-curve crosses zero {butterfly.times(len(found))} ({where}), where a bistable cell's crosses three times")
 
     (stable_low, first), (trip, second), (stable_high, third) = found
     peak = first + int(np.argmax(current[first:second]))

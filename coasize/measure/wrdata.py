@@ -11,12 +11,12 @@ class VectorFileError(ValueError):
 def read(path, names=None, least_rows=2):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    The first column is the sweep scale. names lists the vectors expected after it, in order;
-    without names every vector after the scale is returned under its header name.
+    The first column is the sweep scale. names lists the vectors expected after it, in order.
+    Without names every vector after the scale is returned under its header name.
     """
     path = Path(path)
     if not path.is_file():
-        raise VectorFileError(f"{path}: file not found; the deck did not write it")
+        raise VectorFileError(f"{path}: file not found (the deck did not write it)")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if not lines:
         raise VectorFileError(f"{path}: file is empty")

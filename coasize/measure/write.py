@@ -1,47 +1,78 @@
-import dataclasses
-import math
 from pathlib import Path
 
 import numpy as np
 
-from coasize.measure import butterfly, wrdata
-from coasize.measure.butterfly import Square
+from coasize.measure import wrdata
 
 SWEEP_FILE = "write_sweep.txt"
-FORCED_Q_FILE = "write_forced_q.txt"
-FORCED_QB_FILE = "write_forced_qb.txt"
 BITLINE = "v(bl)"
 Q = "v(xdut.q)"
 QB = "v(xdut.qb)"
+SUPPLY = "v(vdd)"
 LEAST_POINTS = 10
 
-# a crossing of the write butterfly counts only past this distance along the diagonal, in volts
-CROSSING_TOLERANCE = 1e-4
+# the supply column comes from one DC source, so any spread is a garbled file
+SUPPLY_SPREAD = 1e-6
+
+# q and qb of a cell that holds q = 1 at read bias stand at least half the supply apart,
+# as qb stays under the trip point of the q inverter near half the supply
+HELD_FRACTION = 0.5
+
+# a cell that flips within this fraction of the supply of the start would flip in a read
+# as well, which swings the bitline by about as much, so its write margin means nothing
+READ_SWING = 0.1
 
 
 class WriteError(ValueError):
     pass
 
 
-def _arrays(*columns):
-    arrays = [np.asarray(column, dtype=float) for column in columns]
-    shape = arrays[0].shape
-    if arrays[0].ndim != 1 or any(array.shape != shape for array in arrays):
-        raise WriteError(f"vectors differ in shape: {[array.shape for array in arrays]}")
+def arrays(*columns):
+    """The columns as float arrays of one shape, finite and at least LEAST_POINTS long."""
+    vectors = [np.asarray(column, dtype=float) for column in columns]
+    shape = vectors[0].shape
+    if vectors[0].ndim != 1 or any(vector.shape != shape for vector in vectors):
+        raise WriteError(f"vectors differ in shape: {[vector.shape for vector in vectors]}")
     if shape[0] < LEAST_POINTS:
         raise WriteError(f"{shape[0]} points, at least {LEAST_POINTS} needed")
-    if not all(np.all(np.isfinite(array)) for array in arrays):
+    if not all(np.all(np.isfinite(vector)) for vector in vectors):
         raise WriteError("the vectors hold NaN or infinite values")
-    return arrays
+    return vectors
 
 
-def write_margin(bitline, q, qb):
-    """Highest bitline voltage at which a cell that holds q = 1 flips, from a falling DC sweep."""
-    bitline, q, qb = _arrays(bitline, q, qb)
+def checked_supply(supply):
+    supply = float(supply)
+    if not (np.isfinite(supply) and supply > 0):
+        raise WriteError(f"the supply is {supply:g} V, not a positive voltage")
+    return supply
+
+
+def supply_column(path, column):
+    """The one supply voltage of a wrdata column, which must not vary."""
+    if np.ptp(column) > SUPPLY_SPREAD:
+        raise WriteError(f"{path}: {SUPPLY} runs from {column.min():g} to {column.max():g} V, where the bench holds it fixed")
+    return float(column[0])
+
+
+def write_margin(bitline, q, qb, supply):
+    """Highest bitline voltage at which a cell that holds q = 1 flips, from a DC sweep of BL from the supply to 0 V."""
+    bitline, q, qb = arrays(bitline, q, qb)
+    supply = checked_supply(supply)
     if np.any(np.diff(bitline) >= 0):
         raise WriteError("the bitline does not fall at every point of the sweep")
+    step = float(np.median(-np.diff(bitline)))
+    if abs(bitline[0] - supply) > step / 2:
+        raise WriteError(f"the bitline sweep starts at {bitline[0]:g} V, not at the supply of {supply:g} V")
+    if abs(bitline[-1]) > step / 2:
+        raise WriteError(f"the bitline sweep ends at {bitline[-1]:g} V, not at 0 V")
+
     if q[0] <= qb[0]:
         raise WriteError(f"the cell does not hold q = 1 at BL = {bitline[0]:g} V (q = {q[0]:.4g} V, qb = {qb[0]:.4g} V)")
+    if q[0] - qb[0] < HELD_FRACTION * supply:
+        raise WriteError(
+            f"the cell holds no state at BL = {bitline[0]:g} V, as q = {q[0]:.4g} V and qb = {qb[0]:.4g} V "
+            f"stand less than half the supply apart"
+        )
 
     flipped = q < qb
     if not flipped.any():
@@ -50,86 +81,28 @@ def write_margin(bitline, q, qb):
     if not flipped[first:].all():
         back = first + int(np.argmin(flipped[first:]))
         raise WriteError(f"the cell flips at BL = {bitline[first]:g} V and back at BL = {bitline[back]:g} V")
+    if bitline[0] - bitline[first] < READ_SWING * supply:
+        raise WriteError(
+            f"the cell flips at BL = {bitline[first]:g} V, within a tenth of the supply of the start, "
+            f"so a read would flip it too and the write margin means nothing"
+        )
     return float(bitline[first])
 
 
-def _rotated(x, y):
-    return (x - y) / math.sqrt(2), (x + y) / math.sqrt(2)
-
-
-def noise_square(forced_q, read_qb, forced_qb, read_q):
-    """The smallest square between the write butterfly curves.
-
-    The two curves of a cell that writes cross once, at the new state. Where the old state
-    would stand they come close without crossing, and the narrowest place of that gap (the
-    neck) holds the smallest square. The gap is measured along 45 degree lines, as for the
-    static noise margin.
-    """
-    forced_q, read_qb, forced_qb, read_q = _arrays(forced_q, read_qb, forced_qb, read_q)
-    for name, axis in (("q", forced_q), ("qb", forced_qb)):
-        if np.any(np.diff(axis) <= 0):
-            raise WriteError(f"the forced {name} does not rise at every point")
-    step = float(np.median(np.diff(forced_q)))
-
-    u_first, v_first = _rotated(forced_q, read_qb)
-    u_second, v_second = _rotated(read_q, forced_qb)
-    if np.any(np.diff(u_first) <= 0) or np.any(np.diff(u_second) >= 0):
-        raise WriteError("a write butterfly curve folds back along the diagonal")
-    u_second, v_second = u_second[::-1], v_second[::-1]
-
-    common = butterfly.overlap(u_first, v_first, u_second, v_second)
-    if common is None:
-        raise WriteError("the write butterfly curves do not overlap along the diagonal")
-    u, v_first, v_second = common
-    gap = v_first - v_second
-    gap = gap * np.sign(gap[np.argmax(np.abs(gap))])
-
-    signs = np.sign(gap[np.abs(gap) > CROSSING_TOLERANCE])
-    changes = int(np.count_nonzero(signs[1:] != signs[:-1]))
-    if changes > 1:
-        raise WriteError(f"the write butterfly curves cross {changes + 1} times; the cell keeps its old state")
-
-    # the open side of the single crossing
-    start = int(np.argmax(gap))
-    while start > 0 and gap[start - 1] > -CROSSING_TOLERANCE:
-        start -= 1
-    end = int(np.argmax(gap))
-    while end < len(gap) - 1 and gap[end + 1] > -CROSSING_TOLERANCE:
-        end += 1
-    side = gap[start:end + 1]
-
-    necks = []
-    for index in range(1, len(side) - 1):
-        if side[index] < side[index - 1] and side[index] <= side[index + 1]:
-            depth = min(side[:index].max(), side[index + 1:].max()) - side[index]
-            if depth >= math.sqrt(2) * step:
-                necks.append(start + index)
-    if not necks:
-        raise WriteError("the write butterfly has no neck inside the forced range, so no square is bounded")
-    neck = min(necks, key=lambda index: gap[index])
-
-    # a neck up to the tolerance below zero keeps its sign in the side
-    square = Square.across(u[neck], v_first[neck], v_second[neck])
-    return dataclasses.replace(square, side=float(gap[neck] / math.sqrt(2)))
-
-
-def write_noise_margin(forced_q, read_qb, forced_qb, read_q):
-    """Side of the smallest square between the write butterfly curves, in volts."""
-    return noise_square(forced_q, read_qb, forced_qb, read_q).side
-
-
 def curves(run_dir):
-    """The falling sweep as (bitline, q, qb) and the write butterfly as (forced q, read qb, forced qb, read q)."""
-    run_dir = Path(run_dir)
-    sweep = wrdata.read(run_dir / SWEEP_FILE, [BITLINE, Q, QB], least_rows=LEAST_POINTS)
-    first = wrdata.read(run_dir / FORCED_Q_FILE, [Q, QB], least_rows=LEAST_POINTS)
-    second = wrdata.read(run_dir / FORCED_QB_FILE, [QB, Q], least_rows=LEAST_POINTS)
-    return (sweep[BITLINE], sweep[Q], sweep[QB]), (first[Q], first[QB], second[QB], second[Q])
+    """The falling sweep as bitline, q and qb, and the supply, from the bench's file."""
+    path = Path(run_dir) / SWEEP_FILE
+    sweep = wrdata.read(path, [BITLINE, Q, QB, SUPPLY], least_rows=LEAST_POINTS)
+    return sweep[BITLINE], sweep[Q], sweep[QB], supply_column(path, sweep[SUPPLY])
+
+
+def margin(run_dir):
+    bitline, q, qb, supply = curves(run_dir)
+    try:
+        return write_margin(bitline, q, qb, supply)
+    except WriteError as error:
+        raise WriteError(f"{SWEEP_FILE}: {error}") from None
 
 
 def post(run_dir):
-    sweep, butterfly = curves(run_dir)
-    return {
-        "write_margin": write_margin(*sweep),
-        "write_noise_margin": write_noise_margin(*butterfly),
-    }
+    return {"write_margin": margin(run_dir)}

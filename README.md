@@ -40,7 +40,7 @@ A sizing file names the design and the kit and gives the widths in um. All devic
 | [sizing] pulldown_flavour | svt (nfet_01v8) or lvt (nfet_01v8_lvt), svt if left out | svt |
 | [sizing] access_flavour | as pulldown_flavour | svt |
 
-So dense6t has PR = 0.75 and CR = 2.0. The kit's rules apply to every sizing: widths and length on the 5 nm grid, no width under 0.42 um and no length under 0.15 um. A sizing file that breaks one of them, lacks a key, holds a key coasize does not know or cannot be read stops coasize with exit code 2 and a message that names the key or the file.
+So dense6t has PR = 0.75 and CR = 2.0. The kit's rules apply to every sizing, with widths and length on the 5 nm grid, no width under 0.42 um and no length under 0.15 um. The top level of the file holds only name, kit and the table [sizing]. A sizing file that breaks one of these rules, lacks a key, holds a key or table that coasize does not know, is not UTF-8 text or cannot be read stops coasize with exit code 2 and a message that names the key, the table or the file.
 
 ## Commands
 
@@ -66,7 +66,7 @@ The two commands of the package take a sizing file.
     .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
     .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
 
-Three more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables from the spec/values.csv of a sign-off run, naming the run TEXT, and `coasize picture GDS PNG` draws a layout with the kit's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one bench left in a sign-off run folder, KIND being butterfly, write or ncurve, and needs the plot extra (matplotlib). doc/dense6t.rst is the datasheet of dense6t.
+Three more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables from the spec/values.csv of a sign-off run, naming the run TEXT, and `coasize picture GDS PNG` draws a layout with the kit's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one bench left in a sign-off run folder, KIND being butterfly, write, write_butterfly or ncurve, and needs the plot extra (matplotlib). doc/dense6t.rst is the datasheet of dense6t.
 
 ## Tools
 
