@@ -4,15 +4,23 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 SIZINGS := $(wildcard cells/*/sizing.toml)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv unit cells signoff test
+# datasheet of dense6t
+SPEC := signoff/dense6t.toml
+SPEC_RUN := build/signoff/dense6t/spec
+VALUES := doc/dense6t_values.csv
+PICTURES := doc/dense6t_cell.png doc/dense6t_read_butterfly.png doc/dense6t_read_butterfly_mismatch.png \
+	doc/dense6t_write.png doc/dense6t_ncurve.png doc/dense6t_write_butterfly.png
+DATASHEET := $(VALUES) doc/dense6t_values.rst $(PICTURES)
+
+.PHONY: venv unit cells signoff test datasheet
 .NOTPARALLEL:
 
 test: venv unit cells signoff
 
 venv: $(VENV)/installed
 
-# The python3 on PATH may be a pyenv shim, so the venv is made from the
-# interpreter that the shim resolves to, found once by its own sys.executable.
+# made from the interpreter behind a pyenv shim, found by its own sys.executable,
+# since a venv made from the shim stops working with an empty HOME
 $(VENV)/bin/python:
 	@found=$$(command -v $(PYTHON)) || { echo "make: $(PYTHON) is not on PATH" >&2; exit 1; }; \
 	interpreter=$$($$found -c 'import sys; print(sys.executable)') || { echo "make: $$found does not run" >&2; exit 1; }; \
@@ -36,11 +44,40 @@ cells: venv
 		echo "coasize netlist $$sizing"; $(VENV)/bin/coasize netlist $$sizing; \
 	done
 
-# signoff starts the benches' post scripts with the python3 on PATH, which
-# must be the venv's (design review, finding 6)
+# signoff starts the post scripts with the python3 on PATH, and only the venv's has scipy
 signoff: venv
 	@test -n "$(CONFIGS)" || { echo "make: no signoff configuration" >&2; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config -j $(JOBS)"; \
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
+
+# the tree is judged clean or not before the run, and the files this target writes do not count
+datasheet: venv cells
+	@set -e; \
+	say() { echo "$$*"; "$$@"; }; \
+	least() { $(VENV)/bin/coasize least $(VALUES) $$1 --spec $(SPEC); }; \
+	command="signoff run $(SPEC) --only spec -j $(JOBS)"; \
+	commit=$$(git rev-parse --short HEAD); \
+	changes=$$(git status --porcelain -- . $(foreach file,$(DATASHEET),':(exclude)$(file)')); \
+	uncommitted=; if [ -n "$$changes" ]; then uncommitted=--uncommitted; fi; \
+	echo "$$command at commit $$commit$${uncommitted:+, with uncommitted changes}"; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $$command; \
+	echo "copy $(SPEC_RUN)/values.csv to $(VALUES)"; \
+	test -f $(SPEC_RUN)/values.csv || { echo "make: $(SPEC_RUN)/values.csv not found" >&2; exit 1; }; \
+	{ printf '# copied by make datasheet from the spec check, %s\r\n' $(SPEC_RUN)/values.csv; \
+		cat $(SPEC_RUN)/values.csv; } > $(VALUES).partial; \
+	mv $(VALUES).partial $(VALUES); \
+	say $(VENV)/bin/coasize datasheet $(VALUES) doc/dense6t_values.rst --spec $(SPEC) \
+		--run "$$command" --commit $$commit $$uncommitted; \
+	say $(VENV)/bin/coasize picture build/gds/dense6t_cell.gds doc/dense6t_cell.png; \
+	folder=$$(least read_snm); \
+	say $(VENV)/bin/coasize plot butterfly $(SPEC_RUN)/$$folder doc/dense6t_read_butterfly.png; \
+	folder=$$(least read_snm_mismatch); \
+	say $(VENV)/bin/coasize plot butterfly $(SPEC_RUN)/$$folder doc/dense6t_read_butterfly_mismatch.png; \
+	folder=$$(least write_margin); \
+	say $(VENV)/bin/coasize plot write $(SPEC_RUN)/$$folder doc/dense6t_write.png; \
+	folder=$$(least write_trip_current); \
+	say $(VENV)/bin/coasize plot ncurve $(SPEC_RUN)/$$folder doc/dense6t_ncurve.png; \
+	folder=$$(least write_noise_margin); \
+	say $(VENV)/bin/coasize plot write_butterfly $(SPEC_RUN)/$$folder doc/dense6t_write_butterfly.png

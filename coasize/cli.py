@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from coasize import datasheet, netlist
+from coasize import datasheet, netlist, spec
 from coasize import sizing as sizing_module
 from coasize.layout import build
 from coasize.layout.bitcell import LayoutError
@@ -31,7 +31,12 @@ def command_picture(args):
 
 
 def command_datasheet(args):
-    print(f"wrote {datasheet.write(args.values, args.out, args.run_text)}")
+    out = datasheet.write(args.values, args.out, spec.read(args.spec), args.run_text, args.commit, args.uncommitted)
+    print(f"wrote {out}")
+
+
+def command_least(args):
+    print(datasheet.least_folder(args.values, spec.read(args.spec), args.row))
 
 
 def command_plot(args):
@@ -63,9 +68,21 @@ def main(argv=None):
     datasheet_parser = commands.add_parser("datasheet", help="write the datasheet tables from signoff's values.csv")
     datasheet_parser.add_argument("values", metavar="VALUES_CSV", help="signoff's spec/values.csv")
     datasheet_parser.add_argument("out", metavar="OUT_RST", help="reStructuredText file to write")
-    datasheet_parser.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
-                                  help="the sign-off run that made the values, named in the output")
+    datasheet_parser.add_argument("--spec", metavar="CONFIG", required=True,
+                                  help="the signoff configuration of the run, read with its includes")
+    datasheet_parser.add_argument("--run", dest="run_text", metavar="COMMAND", required=True,
+                                  help="the signoff command that made the values, named in the output")
+    datasheet_parser.add_argument("--commit", metavar="HASH", required=True, help="the commit it ran at")
+    datasheet_parser.add_argument("--uncommitted", action="store_true",
+                                  help="the tree it ran in had uncommitted changes")
     datasheet_parser.set_defaults(run=command_datasheet)
+
+    least_parser = commands.add_parser("least", help="print the run folder, BENCH/CONDITION, of a row's least value")
+    least_parser.add_argument("values", metavar="VALUES_CSV", help="signoff's spec/values.csv")
+    least_parser.add_argument("row", metavar="ROW", help="a row of the specification")
+    least_parser.add_argument("--spec", metavar="CONFIG", required=True,
+                              help="the signoff configuration of the run, read with its includes")
+    least_parser.set_defaults(run=command_least)
 
     plot_parser = commands.add_parser("plot", help="draw the curves of one bench run into a PNG")
     plot_parser.add_argument("kind", metavar="KIND", choices=PLOT_KINDS, help=", ".join(PLOT_KINDS))
@@ -77,7 +94,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizing_module.SizingError, LayoutError, datasheet.DatasheetError, FileNotFoundError,
+    except (sizing_module.SizingError, LayoutError, datasheet.DatasheetError, spec.SpecError, FileNotFoundError,
             ModuleNotFoundError, wrdata.VectorFileError, butterfly.ButterflyError, write.WriteError,
             ncurve.NCurveError) as error:
         print(f"coasize: {error}", file=sys.stderr)

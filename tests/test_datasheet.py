@@ -1,83 +1,352 @@
+import dataclasses
+import re
+import runpy
 from pathlib import Path
 
 import pytest
 
-from coasize import cli, datasheet
+from coasize import cli, datasheet, spec
 
 ROOT = Path(__file__).resolve().parent.parent
-VALUES = ROOT / "tests" / "cases" / "datasheet" / "values.csv"
-RUN = "signoff run signoff/dense6t.toml -j 6 at commit 3f315a9, after extraction"
+CASES = ROOT / "tests" / "cases" / "datasheet"
+FULL = CASES / "full.csv"
+CONFIG = "signoff/dense6t.toml"
+COMMAND = "signoff run signoff/dense6t.toml --only spec -j 2"
 
 
-def edited(tmp_path, old, new):
-    text = VALUES.read_text()
-    assert old in text
-    path = tmp_path / "values.csv"
-    path.write_text(text.replace(old, new, 1))
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def dense6t(*benches, rows=None):
+    """The specification of dense6t, with more benches or rows changed, as the crafted rows need."""
+    specification = spec.read(CONFIG)
+    changed = dict(specification.rows)
+    changed.update(rows or {})
+    return dataclasses.replace(specification, benches=specification.benches + benches, rows=changed)
+
+
+def full():
+    return dense6t("write_butterfly")
+
+
+def edited(tmp_path, *changes, source=FULL, name="values.csv"):
+    text = source.read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / name
+    path.write_text(text)
     return path
 
 
-def test_least_read_margins():
-    figures = datasheet.read(VALUES)
-
-    summary, unit = datasheet.mismatch(VALUES, figures)
-    worst = min(summary, key=lambda entry: entry["least"])
-    assert (worst["corner"], worst["temp"], worst["sample"], worst["least"]) == ("sf", 125, 29, 0.292616)
-    assert worst["count"] == 40 and unit == "V"
-
-    values, unit = datasheet.grid(VALUES, figures, "read_snm")
-    assert min(values.items(), key=lambda item: item[1]) == (("sf", 125), 0.327355)
+def rows_of(path, specification=None):
+    specification = specification or full()
+    return datasheet.measured(path, datasheet.read(path), specification)
 
 
-@pytest.mark.parametrize("values", [(0.30, 0.29), (0.29, 0.30)])
-@pytest.mark.parametrize("reverse", [False, True])
-def test_least_in_both_orders(values, reverse):
-    figures = [datasheet.Figure("read_snm_mismatch", f"sf temp=125 sample {sample}", value, "V", sample,
-                                corner="sf", temp=125, sample=sample)
-               for sample, value in enumerate(values, 1)]
-    if reverse:
-        figures.reverse()
-    (entry,), _ = datasheet.mismatch(VALUES, figures)
-    assert (entry["least"], entry["sample"], entry["count"]) == (0.29, values.index(0.29) + 1, 2)
-    assert entry["mean"] == pytest.approx(0.295)
+def test_full_case_is_current(tmp_path):
+    generator = runpy.run_path(str(CASES / "make_full.py"))
+    generator["main"](tmp_path / "full.csv")
+    assert (tmp_path / "full.csv").read_bytes() == FULL.read_bytes()
 
 
-def test_committed_tables_are_current(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    expected = (ROOT / "doc" / "dense6t_values.rst").read_text()
-    assert datasheet.render(Path("tests/cases/datasheet/values.csv"), RUN) == expected
+def test_rows_of_the_full_case():
+    rows = rows_of(FULL)
+
+    assert rows["read_snm"].least()[1:] == ("sf, 125 C", "sf_temp_125")
+    assert rows["read_snm_mismatch"].least() == (0.292616, "sf, 125 C, sample 29", "sf_temp_125_sample_29")
+    assert rows["standby_leakage"].least()[:2] == (520.20922032, "sf, 125 C")
+    assert rows["standby_leakage"].greatest()[:2] == (20088.315294, "fs, 125 C")
+    assert rows["read_snm_3sigma"].judged() == (pytest.approx(0.2801535830698497), pytest.approx(0.38153837164255183))
+    assert rows["read_snm_3sigma"].status() == "met"
+    assert rows["cell_area"].points() == [(7.2078, "the bounding box of dense6t_cell", None)]
+    assert rows["drv"].kind == "absent" and rows["drv"].reason == "signoff/dense6t.toml has no bench retention"
+    assert {name for name, row in rows.items() if row.kind == "absent"} == {"drv", "pattern", "critical_charge"}
+
+
+def test_tables_of_the_full_case():
+    text = datasheet.render(FULL, full(), COMMAND, "0123abc")
+
+    assert f"values that ``{COMMAND}`` wrote to its spec/values.csv at commit 0123abc, simulated" in text
+    assert "uncommitted" not in text
+    assert ".. list-table:: read_snm, read static noise margin, smaller butterfly lobe (V), at least 0.12 V, met" in text
+    assert "   * - standby_leakage\n     - 520.2\n     - sf, 125 C\n     - 20088\n     - fs, 125 C\n     - pA\n" in text
+    assert "   * - sf\n     - 125 C\n     - 40\n     - 0.3155\n     - 0.01178\n     - 0.2802\n" in text
+    assert "   * - sf\n     - 125 C\n     - 40\n     - 0.2926\n     - 29\n     - 0.3155\n     - 0.01178\n" in text
+    assert "   * - read_current\n     - ss, 125 C\n     - 139.8\n     - uA\n     - at least 15 uA\n     - met\n" in text
+    assert "   * - drv\n     - at most 0.45 V\n     - signoff/dense6t.toml has no bench retention\n" in text
+    assert ".. |read_snm_mismatch least| replace:: sample 29 at sf and 125 C\n" in text
+    assert ".. |write_trip_current least| replace:: sf and -40 C\n" in text
+    assert "read_snm_3sigma least" not in text
+
+    noted = datasheet.render(FULL, full(), COMMAND, "0123abc", uncommitted=True)
+    assert "at commit 0123abc in a tree with uncommitted changes, simulated" in noted
+
+
+@pytest.mark.parametrize("row, folder", [
+    ("read_snm", "butterfly/sf_temp_125"),
+    ("read_snm_mismatch", "butterfly/sf_temp_125_sample_29"),
+    ("write_margin", "write/fs_temp_125"),
+    ("write_trip_current", "ncurve/sf_temp_-40"),
+    ("write_noise_margin", "write_butterfly/sf_temp_125"),
+])
+def test_least_folder(row, folder):
+    assert datasheet.least_folder(FULL, full(), row) == folder
+
+
+@pytest.mark.parametrize("row, message", [
+    ("drv", "holds no drv: signoff/dense6t.toml has no bench retention"),
+    ("read_snm_3sigma", "judged by its statistic 3sigma and has no least"),
+    ("cell_area", "cell_area is a figure of the layout and has no run folder"),
+    ("nokit", "name no row 'nokit'"),
+])
+def test_least_folder_refuses(row, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.least_folder(FULL, full(), row)
+
+
+@pytest.mark.parametrize("values", [("0.2", "0.21"), ("0.21", "0.2")])
+def test_least_condition_in_both_orders(tmp_path, values):
+    path = edited(tmp_path, ("read_snm,tt temp=-40,0.435206", f"read_snm,tt temp=-40,{values[0]}"),
+                  ("read_snm,tt temp=27,0.412378", f"read_snm,tt temp=27,{values[1]}"))
+    row = rows_of(path)["read_snm"]
+    assert row.least()[1] == ("tt, -40 C" if values[0] == "0.2" else "tt, 27 C")
+    assert row.greatest()[1] == "fs, -40 C"
+
+
+@pytest.mark.parametrize("values", [("30000", "30001"), ("30001", "30000")])
+def test_greatest_condition_in_both_orders(tmp_path, values):
+    path = edited(tmp_path, ("standby_leakage,tt temp=125,2903.4330556", f"standby_leakage,tt temp=125,{values[0]}"),
+                  ("standby_leakage,ss temp=125,530.75464987", f"standby_leakage,ss temp=125,{values[1]}"))
+    row = rows_of(path)["standby_leakage"]
+    assert row.greatest()[:2] == (30001, "tt, 125 C" if values[0] == "30001" else "ss, 125 C")
+
+
+@pytest.mark.parametrize("values", [("0.25", "0.26"), ("0.26", "0.25")])
+def test_least_sample_in_both_orders(tmp_path, values):
+    path = edited(tmp_path, ("sf temp=125 sample 1,0.322321", f"sf temp=125 sample 1,{values[0]}"),
+                  ("sf temp=125 sample 2,0.303867", f"sf temp=125 sample 2,{values[1]}"))
+    row = rows_of(path)["read_snm_mismatch"]
+    assert row.least()[1] == f"sf, 125 C, sample {values.index('0.25') + 1}"
+    assert "     - 0.2500\n     - " + str(values.index("0.25") + 1) + "\n" in datasheet.render(path, full(), COMMAND, "0")
+
+
+def test_equal_values_pick_the_first_condition_whatever_the_file_order(tmp_path):
+    lines = FULL.read_text().splitlines()
+    text = "\n".join(lines[:2] + lines[:1:-1]) + "\n"
+    text = text.replace("read_snm,ss temp=125,0.400181", "read_snm,ss temp=125,0.2")
+    text = text.replace("read_snm,fs temp=27,0.457872", "read_snm,fs temp=27,0.2")
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    assert rows_of(path)["read_snm"].least()[1] == "ss, 125 C"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_three_sigma_pair_in_both_orders(tmp_path, order):
+    pair = ['read_snm_3sigma,"sf temp=125, 3sigma of 40 samples",0.2801535830698497,V,layout',
+            'read_snm_3sigma,"sf temp=125, 3sigma of 40 samples",0.3508101669301503,V,layout']
+    path = edited(tmp_path, ("\n".join(pair), "\n".join(pair[index] for index in order)))
+    assert rows_of(path)["read_snm_3sigma"].values[spec.Condition("sf", 125)] == (0.2801535830698497,
+                                                                                  0.3508101669301503)
+
+
+def test_three_sigma_against_an_upper_limit(tmp_path):
+    row = dict(spec.read(CONFIG).rows["read_snm_3sigma"])
+    del row["min"]
+    row["max"] = 0.38
+    rows = rows_of(FULL, dense6t("write_butterfly", rows={"read_snm_3sigma": row}))
+    assert rows["read_snm_3sigma"].judged()[1] == pytest.approx(0.38153837164255183)
+    assert rows["read_snm_3sigma"].status() == "not met"
+
+
+@pytest.mark.parametrize("old, new, row, status, shown", [
+    ("read_snm,sf temp=125,0.327355", "read_snm,sf temp=125,0.119999", "read_snm", "not met", "0.119999"),
+    ("read_snm,sf temp=125,0.327355", "read_snm,sf temp=125,0.12", "read_snm", "met", "0.1200"),
+    ("read_current,ss temp=125,139.76488145", "read_current,ss temp=125,14.9999", "read_current", "not met", "14.9999"),
+    ("dense6t_cell,7.2078", "dense6t_cell,8.0001", "cell_area", "not met", "8.0001"),
+    ("dense6t_cell,7.2078", "dense6t_cell,8", "cell_area", "met", "8.000"),
+    ("sf temp=125 sample 29,0.292616", "sf temp=125 sample 29,0.1199", "read_snm_mismatch", "not met", "0.1199"),
+    ("fs temp=125 sample 1,0.567", "fs temp=125 sample 1,0.2499", "write_margin_mismatch", "not met", "0.2499"),
+    ("ss temp=125 sample 1,128.3921", "ss temp=125 sample 1,14.99991", "read_current_mismatch", "not met",
+     "14.9999"),
+    ('3sigma of 40 samples",0.2801535830698497', '3sigma of 40 samples",0.11999', "read_snm_3sigma", "not met",
+     "0.11999"),
+    ('3sigma of 40 samples",0.2801535830698497', '3sigma of 40 samples",0.12', "read_snm_3sigma", "met", "0.1200"),
+])
+def test_value_at_and_just_past_a_limit(tmp_path, old, new, row, status, shown):
+    path = edited(tmp_path, (old, new))
+    assert rows_of(path)[row].status() == status
+    assert f"\n     - {shown}\n" in datasheet.render(path, full(), COMMAND, "0")
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("hold_snm,tt temp=27,0.696073,V,layout", "hold_snm,tt temp=27,0.696073,V,layout,,", "not a readable CSV table"),
-    ("read_snm,tt temp=-40", '"read_snm,tt temp=-40', "not a readable CSV table"),
+    ("read_snm,tt temp=-40", '"read_snm,tt temp=-40', "line 3: a quoted field runs over [0-9]+ lines"),
     (",netlist\n", "\n", "no column 'netlist'"),
-    ("0.327355", "0.32x", "'0.32x' of read_snm at sf temp=125 is not a number"),
+    ("0.327355", "0.32x", "line 14: value '0.32x' of read_snm at sf temp=125 is not a number"),
     ("0.327355", "nan", "'nan' of read_snm at sf temp=125 is not a number"),
-    ("read_snm,sf temp=125,0.327355,V,layout\n", "", "no read_snm at sf temp=125"),
-    ("cell_area,the bounding box of dense6t_cell,7.2078,um2,layout\n", "", "no cell_area row"),
+    ("0.327355,V,layout", "0.327355,V,", "line 14: no netlist"),
     ("sample 29,0.292616,V,layout", "sample 29,0.292616,V,schematic", "mixes the netlists 'layout', 'schematic'"),
-    ("write_margin,tt temp=27,0.682,V", "write_margin,tt temp=27,0.682,mV", "write_margin has the units"),
-    ("hold_snm,tt temp=27", "hold_snm,tt temp=85", "hold_snm at tt temp=85 is outside"),
-    ("read_current,ss", "drv,ss", "row 'drv' has no table"),
+    ("read_snm,sf temp=125", "read_snm,sf temp 125", "where 'sf temp 125' of read_snm is not 'CORNER temp=T'"),
 ])
-def test_bad_file_fails(tmp_path, old, new, message):
-    path = edited(tmp_path, old, new)
+def test_garbled_file_fails(tmp_path, old, new, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.render(path, RUN)
+        datasheet.render(edited(tmp_path, (old, new)), full(), COMMAND, "0")
+
+
+def test_bytes_that_are_no_text_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_bytes(FULL.read_bytes().replace(b"read_snm,tt", b"read_snm\xff,tt", 1))
+    with pytest.raises(datasheet.DatasheetError, match="not a readable CSV table"):
+        datasheet.read(path)
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="values file not found: .*absent.csv"):
-        datasheet.render(tmp_path / "absent.csv", RUN)
+        datasheet.render(tmp_path / "absent.csv", full(), COMMAND, "0")
+
+
+def test_only_the_first_line_may_be_a_note(tmp_path):
+    assert datasheet.read(CASES / "values.csv")[0].line == 2
+    assert datasheet.read(FULL)[0].line == 3
+
+    path = edited(tmp_path, ("read_snm,tt temp=-40", "# a note\nread_snm,tt temp=-40"))
+    with pytest.raises(datasheet.DatasheetError, match="line 3: no where and no netlist"):
+        rows_of(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("read_snm,sf temp=125,0.327355,V,layout\n", "",
+     "has no read_snm at 'sf temp=125', which signoff/dense6t.limits.toml names"),
+    ("read_snm,sf temp=125,0.327355,V,layout\n", "read_snm,sf temp=85,0.327355,V,layout\n",
+     "line 14: read_snm at 'sf temp=85', a condition that signoff/dense6t.limits.toml does not name"),
+    ("read_current,ss temp=125", "read_current,tt temp=125",
+     "read_current at 'tt temp=125', a condition that signoff/dense6t.limits.toml does not name"),
+    ("read_current,ss temp=125", "read_current,ss temp=125 sample 1", "which names no samples"),
+    ("sf temp=125 sample 40,", "sf temp=125 sample 41,", "'sf temp=125 sample 41', a condition that .* names samples 1"),
+    ("read_snm_mismatch,sf temp=125 sample 40,0.330202,V,layout\n", "",
+     "has no read_snm_mismatch at 'sf temp=125 sample 40', which signoff/dense6t.limits.toml names"),
+    ("fs temp=125 sample 7,", "fs temp=125,", "'fs temp=125', a condition that signoff/dense6t.rows.toml does not"),
+    ('read_snm_3sigma,"sf temp=125, 3sigma of 40 samples",0.2801535830698497,V,layout\n', "",
+     "has 1 line of read_snm_3sigma at 'sf temp=125, 3sigma of 40 samples', which signoff/dense6t.rows.toml names"),
+    ('"ff temp=125, 3sigma of 40 samples",0.31', '"ff temp=125, 3sigma of 39 samples",0.31', "which names 40 samples"),
+    ('"ff temp=125, 3sigma of 40 samples",0.31', '"ff temp=125, mean of 40 samples",0.31', "names the statistic 3sigma"),
+    ("cell_area,the bounding box of dense6t_cell,7.2078,um2,layout\n", "",
+     "has no cell_area, which signoff/dense6t.limits.toml names"),
+    ("cell_area,", "drv,ss temp=125,0.3,V,layout\ncell_area,",
+     "values of drv, whose figure retention.drv comes from no bench or cell"),
+    ("read_current,ss", "nokit,ss", "row 'nokit', which signoff/dense6t.toml and its includes do not name"),
+])
+def test_condition_missing_or_not_named_fails(tmp_path, old, new, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.render(edited(tmp_path, (old, new)), full(), COMMAND, "0")
+
+
+def test_row_without_its_bench_fails():
+    specification = dense6t()
+    specification = dataclasses.replace(specification,
+                                        benches=tuple(b for b in specification.benches if b != "write_butterfly"))
+    with pytest.raises(datasheet.DatasheetError, match="values of write_noise_margin, whose figure "
+                                                       "write_butterfly.write_noise_margin comes from no bench"):
+        rows_of(FULL, specification)
+
+
+@pytest.mark.parametrize("line", [
+    "read_snm,sf temp=125,0.327355,V,layout",
+    "read_snm_mismatch,ff temp=125 sample 3,0.342308,V,layout",
+    "write_margin_mismatch,fs temp=125 sample 40,0.554,V,layout",
+    "cell_area,the bounding box of dense6t_cell,7.2078,um2,layout",
+    "cell_area,another box,7.2078,um2,layout",
+    'read_snm_3sigma,"ff temp=125, 3sigma of 40 samples",0.31005837835744815,V,layout',
+])
+def test_duplicated_condition_fails(tmp_path, line):
+    text = FULL.read_text()
+    assert line.split(",")[0] in text
+    path = tmp_path / "values.csv"
+    path.write_text(text + line + "\n")
+    message = "appears a third time" if "3sigma" in line else "appears twice" if "cell_area" not in line else \
+        "cell_area appears 2 times"
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        rows_of(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("write_margin,tt temp=27,0.682,V", "write_margin,tt temp=27,0.682,mV", "row write_margin has the units"),
+    ("read_current,ss temp=125,139.76488145,uA", "read_current,ss temp=125,139.76488145,mA",
+     "read_current in 'mA', where signoff/dense6t.limits.toml gives 'uA'"),
+])
+def test_unit_fails(tmp_path, old, new, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        rows_of(edited(tmp_path, (old, new)))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"statistic": "mean"}, "has the statistic 'mean', where the datasheet reads 3sigma"),
+    ({"samples": 1}, "has samples = 1, where a sigma needs two or more"),
+])
+def test_statistics_the_datasheet_cannot_read_fail(change, message):
+    row = dict(spec.read(CONFIG).rows["read_snm_3sigma"], **change)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        rows_of(FULL, dense6t("write_butterfly", rows={"read_snm_3sigma": row}))
+
+
+def test_values_older_than_the_specification_fail():
+    with pytest.raises(datasheet.DatasheetError, match="has no read_snm_3sigma, which signoff/dense6t.rows.toml names"):
+        rows_of(CASES / "values.csv")
+
+
+def committed_run():
+    text = (ROOT / "doc" / "dense6t_values.rst").read_text()
+    found = re.search(r"values that ``(?P<command>[^`]+)`` wrote to its spec/values.csv at commit "
+                      r"(?P<commit>[0-9a-f]+)(?P<note> in a tree with uncommitted changes)?, simulated", text)
+    assert found, "doc/dense6t_values.rst names no run"
+    return text, found["command"], found["commit"], bool(found["note"])
+
+
+def test_committed_tables_are_current():
+    text, command, commit, uncommitted = committed_run()
+    values = Path("doc/dense6t_values.csv")
+    assert values.read_text().startswith("# copied by make datasheet from the spec check, ")
+    assert datasheet.render(values, spec.read(CONFIG), command, commit, uncommitted) == text
+
+
+def test_datasheet_pictures_are_made_by_make_datasheet():
+    page = (ROOT / "doc" / "dense6t.rst").read_text()
+    makefile = (ROOT / "Makefile").read_text()
+    pictures = re.findall(r"^\.\. (?:figure|image):: (\S+\.png)$", page, re.MULTILINE)
+    assert pictures
+    for picture in pictures:
+        assert (ROOT / "doc" / picture).is_file(), picture
+        assert f"doc/{picture}" in makefile, picture
+
+    values_page = (ROOT / "doc" / "dense6t_values.rst").read_text()
+    used = set(re.findall(r"\|([a-z0-9_]+ least)\|", page))
+    assert used
+    for name in used:
+        assert f".. |{name}| replace:: " in values_page, name
 
 
 def test_command_exit_codes(tmp_path, capsys):
     out = tmp_path / "values.rst"
-    assert cli.main(["datasheet", str(VALUES), str(out), "--run", RUN]) == 0
-    assert out.read_text().startswith(f".. Generated by coasize datasheet from {VALUES}, values of the run {RUN}.")
+    arguments = ["--spec", CONFIG, "--run", COMMAND, "--commit", "0123abc"]
+    text = FULL.read_text()
+    values = tmp_path / "values.csv"
+    values.write_text(text[:text.index("write_noise_margin")])
 
-    bad = edited(tmp_path, "0.327355", "0.32x")
-    assert cli.main(["datasheet", str(bad), str(tmp_path / "bad.rst"), "--run", RUN]) == 2
+    assert cli.main(["datasheet", str(values), str(out)] + arguments) == 0
+    assert capsys.readouterr().out == f"wrote {out}\n"
+    assert out.read_text().startswith(f".. Generated by coasize datasheet from {values} and {CONFIG}.")
+    assert cli.main(["least", str(values), "read_snm_mismatch", "--spec", CONFIG]) == 0
+    assert capsys.readouterr().out == "butterfly/sf_temp_125_sample_29\n"
+
+    bad = edited(tmp_path, ("0.327355", "0.32x"), source=values, name="bad.csv")
+    assert cli.main(["datasheet", str(bad), str(tmp_path / "bad.rst")] + arguments) == 2
     assert capsys.readouterr().err.startswith("coasize: ")
     assert not (tmp_path / "bad.rst").exists()
+
+    assert cli.main(["least", str(values), "drv", "--spec", CONFIG]) == 2
+    assert capsys.readouterr().err == f"coasize: {values} holds no drv: {CONFIG} has no bench retention\n"
+    assert cli.main(["least", str(values), "drv", "--spec", "signoff/absent.toml"]) == 2
+    assert capsys.readouterr().err == "coasize: specification file not found: signoff/absent.toml\n"

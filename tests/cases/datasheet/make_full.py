@@ -1,0 +1,41 @@
+import csv
+import random
+import statistics
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+SEED = 8
+
+TEMPERATURES = (-40, 27, 125)
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+def main(out=HERE / "full.csv"):
+    text = (HERE / "values.csv").read_text()
+    rows = list(csv.reader(text.splitlines()))
+    draw = random.Random(SEED)
+
+    # the pair signoff writes for a 3sigma row, from the samples of read_snm_mismatch
+    for corner in ("sf", "ff"):
+        samples = [float(row[2]) for row in rows if row[0] == "read_snm_mismatch" and row[1].startswith(f"{corner} ")]
+        mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+        where = f"{corner} temp=125, 3sigma of {len(samples)} samples"
+        rows += [["read_snm_3sigma", where, repr(mean - 3 * sigma), "V", "layout"],
+                 ["read_snm_3sigma", where, repr(mean + 3 * sigma), "V", "layout"]]
+
+    # made up, not simulated: a gaussian spread about the committed nominal figure
+    rows += [["write_margin_mismatch", f"fs temp=125 sample {sample}", f"{draw.gauss(0.552, 0.04):.3f}", "V", "layout"]
+             for sample in range(1, 41)]
+    rows += [["read_current_mismatch", f"ss temp=125 sample {sample}", f"{draw.gauss(139.76, 8):.4f}", "uA", "layout"]
+             for sample in range(1, 41)]
+    rows += [["write_noise_margin", f"{corner} temp={temp}", f"{draw.uniform(0.35, 0.55):.6f}", "V", "layout"]
+             for corner in CORNERS for temp in TEMPERATURES]
+
+    with open(out, "w", newline="") as made:
+        made.write(f"# made by tests/cases/datasheet/make_full.py: values.csv, then from line "
+                  f"{len(text.splitlines()) + 2} rows that it computed or made up\r\n")
+        csv.writer(made, lineterminator="\r\n").writerows(rows)
+
+
+if __name__ == "__main__":
+    main()

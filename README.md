@@ -58,6 +58,7 @@ On a fresh machine, from the repository's root:
 | `make venv` | makes `.venv` with the python3 on PATH (3.11 or later, `PYTHON=` picks another) and installs coasize editable with its test and plot extras |
 | `make unit` | pytest in `.venv`, which fails when it collects no test |
 | `make signoff` | `signoff run` on every signoff/*.toml but the limits files, with `.venv/bin` first on PATH and `-j` from `nproc` (`JOBS=` sets it) |
+| `make datasheet` | `make venv` and `make cells`, then signoff's spec check of dense6t with `.venv/bin` first on PATH, and from its values the tables and pictures of doc/dense6t.rst, which name the command and the commit it ran at. CI does not run it. |
 
 Where python3 is a pyenv shim, `make venv` builds the venv from the interpreter that the shim resolves to, so the venv keeps working with an empty HOME. The schematics in cells/ are committed and are marked as generated on their first line. Everything in build/ is remade.
 
@@ -66,7 +67,7 @@ The two commands of the package take a sizing file.
     .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
     .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
 
-Three more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --run TEXT` writes the result tables from the spec/values.csv of a sign-off run, naming the run TEXT, and `coasize picture GDS PNG` draws a layout with the kit's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one bench left in a sign-off run folder, KIND being butterfly, write or ncurve, and needs the plot extra (matplotlib). doc/dense6t.rst is the datasheet of dense6t.
+Four more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --spec CONFIG --run COMMAND --commit HASH [--uncommitted]` writes the result tables from the spec/values.csv of a sign-off run, against the rows and corners of the configuration CONFIG and the files it includes, and names the run by its command and commit. `coasize least VALUES_CSV ROW --spec CONFIG` prints the run folder, BENCH/CONDITION, where a row's figure is least, and `coasize picture GDS PNG` draws a layout with the kit's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one bench left in a sign-off run folder, KIND being butterfly, write or ncurve, and needs the plot extra (matplotlib). doc/dense6t.rst is the datasheet of dense6t, and `make datasheet` remakes its tables and pictures.
 
 ## Tools
 
