@@ -52,10 +52,12 @@ signoff: venv
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-# the tree is judged clean or not before the run, and the files this target writes do not count
+# the tree is judged clean or not before the run, not counting the files this target writes
+# each folder is set on a line of its own, since set -e misses a failure inside a command's arguments
 datasheet: venv cells
 	@set -e; \
-	say() { echo "$$*"; "$$@"; }; \
+	say() { line=; for word in "$$@"; do case "$$word" in *" "*) line="$$line '$$word'";; \
+		*) line="$$line $$word";; esac; done; echo "$${line# }"; "$$@"; }; \
 	least() { $(VENV)/bin/coasize least $(VALUES) $$1 --spec $(SPEC); }; \
 	command="signoff run $(SPEC) --only spec -j $(JOBS)"; \
 	commit=$$(git rev-parse --short HEAD); \
