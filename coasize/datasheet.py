@@ -260,7 +260,7 @@ def measured(path, values, specification):
             if held:
                 raise DatasheetError(f"{path} line {held[0].line}: values of {name}, whose figure "
                                      f"{spec_row['figure']} comes from no bench or cell of {specification.path}")
-            row.reason = f"{specification.path} has no bench {spec_row['figure'].split('.')[0]}"
+            row.reason = f"{specification.path} has no bench or cell named {spec_row['figure'].split('.')[0]}"
         elif not held:
             raise DatasheetError(f"{path} has no {name}, which {row.file} names")
         else:

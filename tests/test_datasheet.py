@@ -62,7 +62,7 @@ def test_rows_of_the_full_case():
     assert rows["read_snm_3sigma"].judged() == (pytest.approx(0.2801535830698497), pytest.approx(0.38153837164255183))
     assert rows["read_snm_3sigma"].status() == "met"
     assert rows["cell_area"].points() == [(7.2078, "the bounding box of dense6t_cell", None)]
-    assert rows["drv"].kind == "absent" and rows["drv"].reason == "signoff/dense6t.toml has no bench retention"
+    assert rows["drv"].kind == "absent" and rows["drv"].reason == "signoff/dense6t.toml has no bench or cell named retention"
     assert {name for name, row in rows.items() if row.kind == "absent"} == {"drv", "pattern", "critical_charge"}
 
 
@@ -76,7 +76,7 @@ def test_tables_of_the_full_case():
     assert "   * - sf\n     - 125 C\n     - 40\n     - 0.3155\n     - 0.01178\n     - 0.2802\n" in text
     assert "   * - sf\n     - 125 C\n     - 40\n     - 0.2926\n     - 29\n     - 0.3155\n     - 0.01178\n" in text
     assert "   * - read_current\n     - ss, 125 C\n     - 139.8\n     - uA\n     - at least 15 uA\n     - met\n" in text
-    assert "   * - drv\n     - at most 0.45 V\n     - signoff/dense6t.toml has no bench retention\n" in text
+    assert "   * - drv\n     - at most 0.45 V\n     - signoff/dense6t.toml has no bench or cell named retention\n" in text
     assert ".. |read_snm_mismatch least| replace:: sample 29 at sf and 125 C\n" in text
     assert ".. |write_trip_current least| replace:: sf and -40 C\n" in text
     assert "read_snm_3sigma least" not in text
@@ -97,7 +97,7 @@ def test_least_folder(row, folder):
 
 
 @pytest.mark.parametrize("row, message", [
-    ("drv", "holds no drv: signoff/dense6t.toml has no bench retention"),
+    ("drv", "holds no drv: signoff/dense6t.toml has no bench or cell named retention"),
     ("read_snm_3sigma", "judged by its statistic 3sigma and has no least"),
     ("cell_area", "cell_area is a figure of the layout and has no run folder"),
     ("nokit", "name no row 'nokit'"),
@@ -152,6 +152,13 @@ def test_three_sigma_pair_in_both_orders(tmp_path, order):
                                                                                   0.3508101669301503)
 
 
+@pytest.mark.parametrize("lows", [("0.21", "0.2"), ("0.2", "0.21")])
+def test_three_sigma_least_condition_in_both_orders(tmp_path, lows):
+    sf, ff = (f'"{corner} temp=125, 3sigma of 40 samples",' for corner in ("sf", "ff"))
+    path = edited(tmp_path, (sf + "0.2801535830698497", sf + lows[0]), (ff + "0.31005837835744815", ff + lows[1]))
+    assert rows_of(path)["read_snm_3sigma"].judged()[0] == 0.2
+
+
 def test_three_sigma_against_an_upper_limit(tmp_path):
     row = dict(spec.read(CONFIG).rows["read_snm_3sigma"])
     del row["min"]
@@ -165,6 +172,8 @@ def test_three_sigma_against_an_upper_limit(tmp_path):
     ("read_snm,sf temp=125,0.327355", "read_snm,sf temp=125,0.119999", "read_snm", "not met", "0.119999"),
     ("read_snm,sf temp=125,0.327355", "read_snm,sf temp=125,0.12", "read_snm", "met", "0.1200"),
     ("read_current,ss temp=125,139.76488145", "read_current,ss temp=125,14.9999", "read_current", "not met", "14.9999"),
+    ("write_margin,ss temp=125,0.649", "write_margin,ss temp=125,0.2499", "write_margin", "not met", "0.2499"),
+    ("write_margin,ss temp=125,0.649", "write_margin,ss temp=125,0.25", "write_margin", "met", "0.250"),
     ("dense6t_cell,7.2078", "dense6t_cell,8.0001", "cell_area", "not met", "8.0001"),
     ("dense6t_cell,7.2078", "dense6t_cell,8", "cell_area", "met", "8.000"),
     ("sf temp=125 sample 29,0.292616", "sf temp=125 sample 29,0.1199", "read_snm_mismatch", "not met", "0.1199"),
@@ -347,6 +356,6 @@ def test_command_exit_codes(tmp_path, capsys):
     assert not (tmp_path / "bad.rst").exists()
 
     assert cli.main(["least", str(values), "drv", "--spec", CONFIG]) == 2
-    assert capsys.readouterr().err == f"coasize: {values} holds no drv: {CONFIG} has no bench retention\n"
+    assert capsys.readouterr().err == f"coasize: {values} holds no drv: {CONFIG} has no bench or cell named retention\n"
     assert cli.main(["least", str(values), "drv", "--spec", "signoff/absent.toml"]) == 2
     assert capsys.readouterr().err == "coasize: specification file not found: signoff/absent.toml\n"
