@@ -99,9 +99,9 @@ Ports
 Operation conditions and results
 --------------------------------
 
-Sign-off simulates each bench on the netlist extracted from the layout, at the corners, temperatures and mismatch samples that the specification names. The specification is signoff/dense6t.toml with the files it includes, the locked limits of signoff/dense6t.limits.toml and the project's own rows of signoff/dense6t.rows.toml. A row must hold at each of its conditions, apart from a 3sigma row, which is judged at the mean less three sigma of its samples, and a stretch row, which gates nothing. The limit rows that no bench measures yet stand in signoff/pending.
+Sign-off simulates each testbench on the netlist extracted from the layout, at the corners, temperatures and mismatch samples that the specification names. The specification is signoff/dense6t.toml with the files it includes, the locked limits of signoff/dense6t.limits.toml and the project's own rows of signoff/dense6t.rows.toml. A row must hold at each of its conditions, apart from a 3sigma row, which is judged at the mean less three sigma of its samples, and a stretch row, which gates nothing. The limit rows that no testbench measures yet stand in signoff/pending.
 
-The kit's corner sections are named against the behaviour of the devices in the extracted dense6t. In the section sf the cell behaves as fast NMOS with slow PMOS, and in fs as slow NMOS with fast PMOS. The pull-up currents below show the PMOS side of it.
+The PDK's corner sections are named against the behaviour of the devices in the extracted dense6t. In the section sf the cell behaves as fast NMOS with slow PMOS, and in fs as slow NMOS with fast PMOS. The pull-up currents below show the PMOS side of it.
 
 ``make datasheet`` runs the spec check of sign-off, copies its spec/values.csv to doc/dense6t_values.csv and writes the tables below from that copy and the specification with ``coasize datasheet``. tests/test_datasheet.py checks that the committed tables are what the command writes from the committed copy.
 
@@ -123,19 +123,24 @@ The curves come from the same run as the tables. ``make datasheet`` draws each w
    The same butterflies for |read_snm_mismatch least|, where read_snm_mismatch is least.
 
 .. figure:: dense6t_write.png
-   :alt: write sweep and write butterfly of dense6t where write_margin is least
+   :alt: write sweep of dense6t where write_margin is least
 
-   The falling BL sweep at |write_margin least|, where write_margin is least, with q and qb against BL and the write margin marked. Beside it is the write butterfly that the write bench records at the same condition with BL at ground, with the square of its write noise margin.
+   The falling BL sweep at |write_margin least|, where write_margin is least, with q and qb against BL and the write margin marked.
+
+.. figure:: dense6t_write_butterfly.png
+   :alt: write butterfly of dense6t where write_noise_margin is least
+
+   The write butterfly at |write_noise_margin least|, where write_noise_margin is least, with BL at ground and the square of the write noise margin.
 
 .. figure:: dense6t_ncurve.png
    :alt: read N-curve of dense6t where write_trip_current is least
 
    The read N-curve at |write_trip_current least|, where write_trip_current is least. It is the current into q against q, with the crossings A, B and C and the figures SVNM, SINM, WTV and WTI marked.
 
-Benches
--------
+Testbenches
+-----------
 
-The benches are ngspice decks in benches/dense6t. Each instantiates the cell as xdut with VPB on the supply and VNB at ground, and reaches the storage nodes as xdut.q and xdut.qb. Where a figure needs the butterfly square or the N-curve crossings, the deck writes its curves with wrdata and ``python3 -m coasize.post KIND`` prints the figures.
+The testbenches are ngspice decks in benches/dense6t. Each instantiates the cell as xdut with VPB on the supply and VNB at ground, and reaches the storage nodes as xdut.q and xdut.qb. Where a figure needs the butterfly square or the N-curve crossings, the deck writes its curves with wrdata and ``python3 -m coasize.post KIND`` prints the figures.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +152,11 @@ The benches are ngspice decks in benches/dense6t. Each instantiates the cell as 
      - read_snm, hold_snm
      - q and then qb forced through a sweep from 5% of the supply below ground to 5% above the supply while the other node is read. Read bias has WL, BL and BLB at the supply, hold bias has WL at ground.
    * - write.sp
-     - write_margin, write_noise_margin
-     - WL and BLB at the supply, the cell holding q high, BL swept down from the supply to ground in 1 mV steps. The write butterfly forces q and then qb with BL at ground.
+     - write_margin
+     - WL and BLB at the supply, the cell holding q high, BL swept down from the supply to ground in 1 mV steps. Each point starts from the one before, so the cell keeps its state until it flips.
+   * - write_butterfly.sp
+     - write_noise_margin
+     - WL and BLB at the supply and BL at ground, q and then qb forced from 5% of the supply below ground to 5% above the supply while the other node is read.
    * - currents.sp
      - leakage, read_current, pullup_current
      - Leakage from the supply and both bitlines in hold, with WL at ground, BL and BLB at the supply and q low. Read current out of BL with WL at the supply and qb held at the supply. Pull-up current into q held at ground, with qb held at ground and WL at ground.
@@ -161,6 +169,6 @@ The specification row standby_leakage reads the figure leakage of currents.sp.
 Strap cell
 ----------
 
-dense6t_strap is 1.2 um wide and as high as the bitcell, 2.93 um, and abuts the bitcell at the end of a row. A p-tap under the VSS rail ties the p-well to VSS and an n-tap under the VDD rail ties the n-well to VDD. Two vertical met2 straps, one on VSS and one on VDD, carry the supplies across the rows, and the VSS rail, the VDD rail and the wordline pass through on met1. Its schematic has the ports WL, VDD and VSS and no device.
+dense6t_strap is 0.84 um wide, the least width of an n-well (nwell.1), and as high as the bitcell, 2.93 um. It abuts the bitcell at the end of a row. A p-tap at its foot, partly under the VSS rail, ties the p-well to VSS, and an n-tap at its head, partly under the VDD rail, ties the n-well to VDD. Two vertical met2 straps, one on VSS and one on VDD, carry the supplies across the rows, and the VSS rail, the VDD rail and the wordline pass through on met1. Its schematic has the ports WL, VDD and VSS and no device.
 
 Sign-off's lvs check refuses a schematic that holds no device, so the strap's lvs item fails. It stands as a tool row in signoff/pending, and tests/test_connectivity.py checks the strap's nets and taps from its layout in its place. The strap passes drc, pex and lef.
