@@ -342,7 +342,7 @@ def test_command_exit_codes(tmp_path, capsys):
     arguments = ["--spec", CONFIG, "--run", COMMAND, "--commit", "0123abc"]
     text = FULL.read_text()
     values = tmp_path / "values.csv"
-    values.write_text(text[:text.index("write_noise_margin")])
+    values.write_text(text)
 
     assert cli.main(["datasheet", str(values), str(out)] + arguments) == 0
     assert capsys.readouterr().out == f"wrote {out}\n"
