@@ -1,6 +1,7 @@
 import dataclasses
 import re
 import runpy
+import statistics
 from pathlib import Path
 
 import pytest
@@ -359,3 +360,18 @@ def test_command_exit_codes(tmp_path, capsys):
     assert capsys.readouterr().err == f"coasize: {values} holds no drv: {CONFIG} has no bench or cell named retention\n"
     assert cli.main(["least", str(values), "drv", "--spec", "signoff/absent.toml"]) == 2
     assert capsys.readouterr().err == "coasize: specification file not found: signoff/absent.toml\n"
+
+
+def test_mean_and_sigma_agree_with_signoffs_three_sigma_pair():
+    # second method for the datasheet's mean and sigma, on the committed values of a real run
+    values = ROOT / "doc" / "dense6t_values.csv"
+    rows = rows_of(values, spec.read(CONFIG))
+    mismatch, pair = rows["read_snm_mismatch"], rows["read_snm_3sigma"]
+
+    assert set(pair.values) == set(mismatch.values)
+    for condition, (low, high) in pair.values.items():
+        samples = list(mismatch.values[condition].values())
+        assert len(samples) == pair.spec["samples"]
+        assert (low + high) / 2 == pytest.approx(statistics.fmean(samples), rel=1e-9)
+        assert (high - low) / 6 == pytest.approx(statistics.stdev(samples), rel=1e-9)
+        assert low == pytest.approx(statistics.fmean(samples) - 3 * statistics.stdev(samples), rel=1e-9)
