@@ -148,7 +148,7 @@ def row(path, name):
 
 
 def judge(value, spec_row):
-    """'met', 'under' (below its min) or 'over' (above its max); a row with no bound is an error."""
+    """'met', 'under' (below its min) or 'over' (above its max). A row with no bound is an error."""
     if "min" not in spec_row and "max" not in spec_row:
         raise SpecError(f"row {spec_row['name']!r} has no limit")
     if value != value:
