@@ -87,7 +87,7 @@ Four more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST -
 
 `signoff run signoff/dense6t.toml` judges the built views of dense6t. The configuration includes the locked specification signoff/dense6t.limits.toml and the project's own rows in signoff/dense6t.rows.toml, and every limit is read from those two files. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make signoff`. The testbenches' post scripts run with the python3 on PATH, which under `make signoff` is the venv's, since the system interpreter has no scipy.
 
-The project's own rows judge the cell under mismatch where the locked rows do not. read_snm_3sigma holds the read SNM of the 80 samples of read_snm_mismatch at the mean less three sigma, so that a weak cell fails under any draw and not only when one sample happens to fall under the limit. signoff judges a 3sigma row with a lower limit at the mean less three times the sample standard deviation (n - 1 in the divisor). In the run of doc/dense6t.rst that is 0.2802 V at sf and 125 C, and tests/test_datasheet.py holds the pair that signoff wrote against the mean and sigma of the 40 samples. write_margin_mismatch and read_current_mismatch take 40 samples each at the condition where a run over every corner and temperature found the figure least. write_noise_margin is a stretch row, printed beside the write margin and judged against nothing, since the specification gives it no limit.
+The project's own rows judge the cell under mismatch where the locked rows do not. read_snm_3sigma holds the read SNM of the 80 samples of read_snm_mismatch at the mean less three sigma, so that a weak cell fails on the spread of its samples and not only when one of them happens to fall under the limit. doc/design_review.rst gives the score of both fault entries over five more seeds, under which the three-sigma entry caught the faulted cell every time, once by only 8 mV. signoff judges a 3sigma row with a lower limit at the mean less three times the sample standard deviation (n - 1 in the divisor). In the run of doc/dense6t.rst that is 0.2802 V at sf and 125 C, and tests/test_datasheet.py holds the pair that signoff wrote against the mean and sigma of the 40 samples. write_margin_mismatch and read_current_mismatch take 40 samples each at the condition where a run over every corner and temperature found the figure least. write_noise_margin is a stretch row, printed beside the write margin and judged against nothing, since the specification gives it no limit.
 
 | Testbench | Rows | Runs |
 |---|---|---|
