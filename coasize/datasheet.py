@@ -243,7 +243,7 @@ def _bench_values(path, specification, row, found):
 
 
 def measured(path, values, specification):
-    """Every row of the specification with its values; a condition that one names and the other not is an error."""
+    """Every row of the specification with its values. A condition that one names and the other not is an error."""
     found = {}
     for value in values:
         if value.row not in specification.rows:

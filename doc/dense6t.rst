@@ -101,7 +101,7 @@ Operation conditions and results
 
 Sign-off simulates each testbench on the netlist extracted from the layout, at the corners, temperatures and mismatch samples that the specification names. The specification is signoff/dense6t.toml with the files it includes, the locked limits of signoff/dense6t.limits.toml and the project's own rows of signoff/dense6t.rows.toml. A row must hold at each of its conditions, apart from a 3sigma row, which is judged at the mean less three sigma of its samples, and a stretch row, which gates nothing. The limit rows that no testbench measures yet stand in signoff/pending.
 
-The PDK's corner sections are named against the behaviour of the devices in the extracted dense6t. In the section sf the cell behaves as fast NMOS with slow PMOS, and in fs as slow NMOS with fast PMOS. The pull-up currents below show the PMOS side of it.
+The PDK's corner sections are named against the behaviour of the devices in the extracted dense6t. In the section sf the cell behaves as fast NMOS with slow PMOS, and in fs as slow NMOS with fast PMOS. The pull-up currents below show the PMOS side of it. The NMOS side comes from ``signoff sim signoff/dense6t.toml currents --corner CORNER --at temp=-40,27,125`` on the extracted cell at commit e5466a0, whose read current at 125 C was 188.8 uA at sf against 146.2 uA at fs.
 
 ``make datasheet`` runs the spec check of sign-off, copies its spec/values.csv to doc/dense6t_values.csv and writes the tables below from that copy and the specification with ``coasize datasheet``. tests/test_datasheet.py checks that the committed tables are what the command writes from the committed copy.
 
