@@ -16,7 +16,9 @@ FILES = {
 
 
 class ButterflyError(ValueError):
-    pass
+    def __init__(self, message, crossings=None):
+        super().__init__(message)
+        self.crossings = crossings
 
 
 @dataclass(frozen=True)
@@ -95,7 +97,7 @@ def overlap(u_a, v_a, u_b, v_b):
     return u, np.interp(u, u_a, v_a), np.interp(u, u_b, v_b)
 
 
-def squares(q_forced, qb_read, qb_forced, q_read):
+def squares(q_forced, qb_read, qb_forced, q_read, floor=0.0):
     """Largest squares in the two butterfly lobes.
 
     Curve A is qb read with q forced, curve B is q read with qb forced. Turned
@@ -110,7 +112,8 @@ def squares(q_forced, qb_read, qb_forced, q_read):
     or a stable point falls on the end of a curve and its crossing may be lost.
 
     The first square is that of the lobe of the state q = 0, the second that
-    of q = 1.
+    of q = 1. A gap smaller than floor, in volts along v, counts as no sign,
+    so that solver noise where the curves nearly meet crosses nothing.
     """
     q_a, qb_a = _checked("curve A (q forced)", q_forced, qb_read)
     qb_b, q_b = _checked("curve B (qb forced)", qb_forced, q_read)
@@ -125,13 +128,13 @@ def squares(q_forced, qb_read, qb_forced, q_read):
     u, v_a, v_b = common
     gap = v_a - v_b
 
-    sign = np.sign(gap)
+    sign = np.where(np.abs(gap) < floor, 0.0, np.sign(gap))
     kept = np.nonzero(sign)[0]
     changes = kept[1:][sign[kept[1:]] != sign[kept[:-1]]]
     if changes.size != 3:
         raise ButterflyError(
-            f"the butterfly curves cross {times(changes.size)}, not three times, so the cell is not bistable at this bias"
-        )
+            f"the butterfly curves cross {times(changes.size)}, not three times, so the cell is not bistable at this bias",
+            changes.size)
 
     first, middle, last = changes
     found = []
@@ -141,9 +144,9 @@ def squares(q_forced, qb_read, qb_forced, q_read):
     return tuple(found)
 
 
-def lobes(q_forced, qb_read, qb_forced, q_read):
+def lobes(q_forced, qb_read, qb_forced, q_read, floor=0.0):
     """Sides of the largest squares in the two butterfly lobes, in volts, q = 0 first."""
-    return tuple(square.side for square in squares(q_forced, qb_read, qb_forced, q_read))
+    return tuple(square.side for square in squares(q_forced, qb_read, qb_forced, q_read, floor))
 
 
 def square(q_forced, qb_read, qb_forced, q_read):
