@@ -130,6 +130,7 @@ class Step:
     supply: float
     crossings: int
     lobes: tuple = (0.0, 0.0)
+    moved: float = 0.0
 
     @property
     def holds(self):
@@ -141,7 +142,12 @@ class Step:
 
 
 def falling(values):
-    """The closest non-increasing curve to values in least squares, by pooling adjacent violators."""
+    """The closest non-increasing curve to values in least squares, by pooling adjacent violators.
+
+    At ss and -40 C most DC steps of a hold sweep fall back to gmin stepping, and some land several
+    mV off the curve (7 mV on a 100 mV sweep of one mismatch sample). A transfer curve falls, so the
+    points that rise are pooled with their neighbours before the lobes are taken.
+    """
     blocks = []
     for value in np.asarray(values, dtype=float):
         blocks.append([value, 1])
@@ -154,12 +160,14 @@ def falling(values):
 
 def step_of(supply, q_forced, qb_read, qb_forced, q_read):
     """The hold butterfly at one supply. One crossing is a closed lobe, three an open one, any other count an error."""
-    qb_read, q_read = falling(qb_read), falling(q_read)
+    reads = [np.asarray(read, dtype=float) for read in (qb_read, q_read)]
+    fitted = [falling(read) for read in reads]
+    moved = max(float(np.max(np.abs(fit - read), initial=0.0)) for fit, read in zip(fitted, reads))
     try:
-        return Step(supply, 3, butterfly.lobes(q_forced, qb_read, qb_forced, q_read, NOISE_FLOOR * supply))
+        return Step(supply, 3, butterfly.lobes(q_forced, fitted[0], qb_forced, fitted[1], NOISE_FLOOR * supply), moved)
     except butterfly.ButterflyError as error:
         if error.crossings == 1:
-            return Step(supply, 1)
+            return Step(supply, 1, moved=moved)
         raise RetentionError(f"at {supply:.3f} V: {error}") from None
 
 
@@ -410,8 +418,8 @@ def run_bench(bench, header, netlist, folder, options=OPTIONS, idle=IDLE, out=sy
 
     def report(index, step):
         state = "holds" if step.holds else "lost"
-        print(f"{step.supply:.3f} V: {step.crossings} crossings, {state}, smaller lobe {step.smaller * 1000:.2f} mV",
-              file=out, flush=True)
+        print(f"{step.supply:.3f} V: {step.crossings} crossings, {state}, smaller lobe {step.smaller * 1000:.2f} mV, "
+              f"fit moved {step.moved * 1000:.2f} mV", file=out, flush=True)
 
     with Session(folder) as session:
         ((steps, drv),) = measure(session, [BENCH_CELL], idle, report)

@@ -257,3 +257,13 @@ def test_command_fails_when_ngspice_cannot_read_the_deck(tmp_path, monkeypatch, 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert retention.main([str(ROOT / "benches" / "dense6t" / "retention.sp")]) == 1
     assert "coasize.retention" in capsys.readouterr().err
+
+
+def test_step_of_records_how_far_the_fit_moved_a_point():
+    forced, read_a, _, read_b = butterfly_of(0.3, 3.0, 3.0)
+    assert retention.step_of(0.3, forced, read_a, forced, read_b).moved == pytest.approx(0, abs=1e-12)
+    read_b = read_b.copy()
+    read_b[300] += 0.004
+    step = retention.step_of(0.3, forced, read_a, forced, read_b)
+    assert step.holds
+    assert 0.001 < step.moved < 0.004
