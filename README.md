@@ -191,6 +191,17 @@ The goal of the work order was 30 against the `.lib` form, and the engine reache
 
 The project's own rows judge the cell under mismatch where the locked rows do not. read_snm_3sigma holds the read SNM of the 80 samples of read_snm_mismatch at the mean less three sigma, so that a weak cell fails on the spread of its samples and not only when one of them happens to fall under the limit. doc/design_review.rst gives the score of both fault entries over five more seeds, under which the three-sigma entry caught the faulted cell every time, once by only 8 mV. signoff judges a 3sigma row with a lower limit at the mean less three times the sample standard deviation (n - 1 in the divisor). In the run of doc/dense6t.rst that is 0.2802 V at sf and 125 C, and tests/test_datasheet.py holds the pair that signoff wrote against the mean and sigma of the 40 samples. write_margin_mismatch and read_current_mismatch take 40 samples each at the condition where a run over every corner and temperature found the figure least. write_noise_margin is a stretch row, printed beside the write margin and judged against nothing, since the specification gives it no limit.
 
+The data retention voltage (DRV) is the lowest cell supply at which both lobes of the hold butterfly are open. The retention testbench is a command and not a plain deck, since each supply that it tries follows from the lobe at the one before. signoff starts `python3 -m coasize.retention benches/dense6t/retention.sp` once for each corner, temperature and sample. The command puts signoff's models and cells in front of the deck and runs ngspice in pipe mode (`ngspice -p`), which keeps the circuit and its mismatch draw while the command alters the supply between steps. Each step is a hold butterfly, WL at 0 V with BL, BLB and VPB at the cell supply, from two DC sweeps of 401 points that force q and then qb from 5% below 0 V to 5% above the supply. The bisection tries 0.05 V and 0.60 V first and then halves the bracket to 1 mV, which takes 12 steps. It decides on the sign of the smaller lobe and never interpolates, since the lobe rises steeply from zero. The command prints each step and `drv = ` the lowest supply that held, and writes the steps to retention.csv in its run folder.
+
+| Setting | Value | Reason |
+|---|---|---|
+| gmin, abstol | 1e-18 | the channel currents near the DRV are femtoamperes, and the default gmin of 1 pS moved the DRV by tenths of a volt |
+| idle forcing resistance | 1e18 Ohm | 1 TOhm on the free node moved the DRV by up to 0.24 V (doc/design_review.rst, case 12) |
+| noise floor | 0.2% of the supply | ngspice's reltol of 1e-3 leaves noise of that order where the curves nearly meet, and a smaller gap counts as no crossing |
+| falling fit | pooled adjacent violators | at ss and -40 C the DC steps fall back to gmin stepping and some land mV off the curve, so each read curve is made non-increasing first, and the log gives how far the fit moved a point |
+
+A cell that still holds at 0.05 V points at the solver's floor, and one that has lost its state at 0.60 V is out of range. Both stop the command with exit code 1, as does a butterfly that crosses other than once or three times, so neither ever passes as a DRV at the end of the range.
+
 | Testbench | Rows | Runs |
 |---|---|---|
 | butterfly.sp | read_snm, hold_snm, read_snm_mismatch, read_snm_3sigma | 95, of which 80 samples serve both mismatch rows |
@@ -198,8 +209,9 @@ The project's own rows judge the cell under mismatch where the locked rows do no
 | write_butterfly.sp | write_noise_margin | 15 |
 | currents.sp | read_current, standby_leakage, pullup_current, read_current_mismatch | 45, of which 40 samples |
 | ncurve.sp | write_trip_current | 15 |
+| retention.sp | drv | 320, 40 samples at each of 8 conditions |
 
-The spec check makes 225 runs. The faults check plants tests/faults/pulldown_to_access.patch twice, once for each of read_snm_mismatch and read_snm_3sigma, and makes 80 runs on each faulted copy after its rebuild.
+The spec check makes 545 runs. The faults check plants tests/faults/pulldown_to_access.patch twice, once for each of read_snm_mismatch and read_snm_3sigma, and makes 80 runs on each faulted copy after its rebuild.
 
 Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI=true bash .ci/run` in two fresh clones of commit 0cf0b95, one pinned to two cores with taskset (so `make signoff` ran with `-j 2`) and one on all eight cores of this machine. Neither clone had ../shared beside it, so lock had nothing to compare.
 
