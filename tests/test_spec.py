@@ -57,7 +57,7 @@ def test_dense6t_with_its_includes(monkeypatch):
     assert specification.conditions("read_snm_mismatch") == [Condition("ff", 125), Condition("sf", 125)]
     assert specification.source("read_snm") == ("bench", "butterfly")
     assert specification.source("cell_area") == ("cell", "dense6t_cell")
-    assert specification.source("drv") is None
+    assert specification.source("drv") == ("bench", "retention")
 
 
 @pytest.mark.parametrize("include", ['"limits.toml"', '["limits.toml"]'])
