@@ -57,6 +57,11 @@ class Row:
     def stretch(self):
         return bool(self.spec.get("stretch"))
 
+    @property
+    def upper(self):
+        """Whether a max alone bounds the row, so that its worst value is its greatest."""
+        return "max" in self.spec and "min" not in self.spec
+
     def points(self):
         """(value, where, folder) of every value, in the order of the specification's conditions."""
         if self.kind == "layout":
@@ -76,6 +81,18 @@ class Row:
 
     def greatest(self):
         return max(self.points(), key=lambda point: point[0])
+
+    def worst_condition(self):
+        """The condition that holds the row's worst sample, with its samples by number.
+
+        The worst is the greatest of a row that a max alone bounds and the least of any other.
+        A tie keeps the condition that the specification names first.
+        """
+        if self.kind != "samples":
+            raise DatasheetError(f"row {self.name} has no samples to take the worst condition of")
+        pick = max if self.upper else min
+        condition = pick(self.values, key=lambda condition: pick(self.values[condition].values()))
+        return condition, self.values[condition]
 
     def judged(self):
         """(least, greatest) of the figures that sign-off judges against the row's limits."""
@@ -350,15 +367,31 @@ def grid_table(specification, row):
     return list_table(title(row), ["Corner"] + [f"{temperature(temp)} C" for temp in temps], body)
 
 
+def ends(row):
+    """The ends of a row's values that its table shows: the least under a min or no limit, the greatest under a max."""
+    found = []
+    if "min" in row.spec or "max" not in row.spec:
+        found.append("least")
+    if "max" in row.spec:
+        found.append("greatest")
+    return found
+
+
 def samples_table(row):
+    header = ["Corner", "Temperature", "Samples"]
+    for end in ends(row):
+        header += [end.capitalize(), f"Sample of the {end}"]
     body = []
     for condition, samples in row.values.items():
-        sample, value = min(samples.items(), key=lambda item: item[1])
-        body.append([condition.corner, f"{temperature(condition.temp)} C", str(len(samples)), shown(row, value),
-                     str(sample), shown(row, statistics.fmean(samples.values()), judged=False),
-                     shown(row, statistics.stdev(samples.values()), judged=False)])
-    return list_table(title(row), ["Corner", "Temperature", "Samples", "Least", "Sample of the least", "Mean",
-                                   "Sigma"], body)
+        cells = [condition.corner, f"{temperature(condition.temp)} C", str(len(samples))]
+        for end in ends(row):
+            pick = min if end == "least" else max
+            sample, value = pick(samples.items(), key=lambda item: item[1])
+            cells += [shown(row, value), str(sample)]
+        cells += [shown(row, statistics.fmean(samples.values()), judged=False),
+                  shown(row, statistics.stdev(samples.values()), judged=False)]
+        body.append(cells)
+    return list_table(title(row), header + ["Mean", "Sigma"], body)
 
 
 def statistic_table(row):
@@ -417,8 +450,9 @@ def render(values_path, specification, command, commit, uncommitted=False):
     if sampled:
         lines += heading("Figures under mismatch")
         lines += ["Each sample draws its mismatch with a fixed seed. Sigma is the sample standard deviation, "
-                  "with n - 1 in the divisor. A 3sigma row is judged at the mean less three sigma against a "
-                  "lower limit and at the mean plus three sigma against an upper one.", ""]
+                  "with n - 1 in the divisor. A row with an upper limit shows its greatest sample at each "
+                  "condition, and any other row its least. A 3sigma row is judged at the mean less three sigma "
+                  "against a lower limit and at the mean plus three sigma against an upper one.", ""]
         for row in sampled:
             lines += samples_table(row) if row.kind == "samples" else statistic_table(row)
 
@@ -444,10 +478,12 @@ def render(values_path, specification, command, commit, uncommitted=False):
         body = [[row.name, "stretch row" if row.stretch else limit(row), row.reason] for row in absent]
         lines += list_table("Rows without a figure in this run", ["Row", "Limit", "Why"], body)
 
-    lines += [".. where each row is least, for the captions of the curves", ""]
+    lines += [".. where each row is least, and greatest under an upper limit, for the captions of the figures", ""]
     for row in rows.values():
         if row.kind in ("grid", "samples"):
             lines.append(f".. |{row.name} least| replace:: {caption_place(row.least()[1])}")
+            if "max" in row.spec:
+                lines.append(f".. |{row.name} greatest| replace:: {caption_place(row.greatest()[1])}")
     return "\n".join(lines) + "\n"
 
 
@@ -457,14 +493,20 @@ def caption_place(where):
     return f"{sample[0]} at {text}" if sample else text
 
 
-def least_folder(values_path, specification, name):
-    """The run folder, BENCH/CONDITION, of the least value of a row, as signoff names it."""
+def measured_row(values_path, specification, name):
+    """One row of the specification with its values, which the values file must hold."""
     rows = measured(values_path, read(values_path), specification)
     if name not in rows:
         raise DatasheetError(f"{specification.path} and its includes name no row {name!r}")
     row = rows[name]
     if row.kind == "absent":
         raise DatasheetError(f"{values_path} holds no {name}: {row.reason}")
+    return row
+
+
+def least_folder(values_path, specification, name):
+    """The run folder, BENCH/CONDITION, of the least value of a row, as signoff names it."""
+    row = measured_row(values_path, specification, name)
     if row.kind == "layout":
         raise DatasheetError(f"{name} is a figure of the layout and has no run folder")
     _, _, run = row.least()

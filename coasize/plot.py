@@ -1,5 +1,9 @@
+import argparse
+import csv
 import io
+import math
 import os
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,11 +13,20 @@ matplotlib.use("Agg")
 from matplotlib import pyplot
 from matplotlib.patches import Rectangle
 
+from coasize import datasheet, retention, spec
 from coasize.measure import butterfly, ncurve, write, write_butterfly
 
 SIZE = (9.0, 4.5)
 DPI = 100
 FIRST, SECOND, MARK = "tab:blue", "tab:orange", "tab:red"
+
+# the columns of the lobe curves that scripts/drv_curve.py writes
+LOBE_COLUMNS = ("corner", "temp", "supply", "crossings", "lobe_q0", "lobe_q1", "drv")
+CORNER_COLOURS = {"tt": "tab:gray", "ss": "tab:blue", "ff": "tab:green", "sf": "tab:purple", "fs": "tab:orange"}
+
+
+class PlotError(ValueError):
+    pass
 
 
 def _butterfly_panel(axes, curves, square, name):
@@ -127,9 +140,95 @@ FIGURES = {
 }
 
 
-def write_png(kind, run_dir, png, title=None):
-    """Draw the curves of one bench run into png, which is written only once the figure is whole."""
-    figure = FIGURES[kind](Path(run_dir))
+def histogram_figure(row):
+    """The samples of a row at the condition that holds its worst sample, with the worst and the row's limits."""
+    condition, samples = row.worst_condition()
+    pick = max if row.upper else min
+    sample, worst = pick(samples.items(), key=lambda item: item[1])
+
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI, layout="constrained")
+    axes.hist(list(samples.values()), bins=10, color=FIRST, edgecolor="white", label=f"{len(samples)} samples")
+    axes.axvline(worst, color=SECOND, linewidth=2, label=f"worst, sample {sample}, {worst:g} {row.unit}")
+    for bound, words in (("min", "at least"), ("max", "at most")):
+        if bound in row.spec:
+            axes.axvline(row.spec[bound], color=MARK, linestyle="--", linewidth=2,
+                         label=f"limit, {words} {row.spec[bound]:g} {row.unit}")
+    axes.set_xlabel(f"{row.name} ({row.unit})")
+    axes.set_ylabel("samples")
+    axes.set_title(f"{row.name} at {condition.corner} and {datasheet.temperature(condition.temp)} C")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize="small")
+    return figure
+
+
+def read_lobe_curves(path):
+    """The curves that scripts/drv_curve.py wrote, as {(corner, temp): (drv, supplies, smaller lobes)}.
+
+    A missing file, a header other than LOBE_COLUMNS, a field that is no number, a crossing count other
+    than 1 or 3 or at odds with the lobes, a supply that does not rise or a condition with two DRVs
+    raise PlotError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: file not found (make drv-curve writes it)")
+    lines = path.read_text(errors="replace").splitlines()
+    first = 1 if lines and lines[0].startswith("#") else 0
+    rows = list(csv.reader(lines[first:]))
+    if not rows or tuple(rows[0]) != LOBE_COLUMNS:
+        raise PlotError(f"{path}: the header is {','.join(rows[0]) if rows else 'missing'}, "
+                        f"not {','.join(LOBE_COLUMNS)}")
+
+    curves = {}
+    for number, row in enumerate(rows[1:], start=first + 2):
+        if len(row) != len(LOBE_COLUMNS):
+            raise PlotError(f"{path}:{number}: {len(row)} fields where the header has {len(LOBE_COLUMNS)}")
+        try:
+            temp, supply, crossings, first_lobe, second_lobe, drv = (
+                float(row[1]), float(row[2]), int(row[3]), float(row[4]), float(row[5]), float(row[6]))
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in {','.join(row)!r}") from None
+        if not all(math.isfinite(value) for value in (temp, supply, first_lobe, second_lobe, drv)):
+            raise PlotError(f"{path}:{number}: not a number in {','.join(row)!r}")
+        if crossings not in (1, 3):
+            raise PlotError(f"{path}:{number}: {crossings} crossings, where a hold butterfly has 1 or 3")
+        if (crossings == 3) != (first_lobe > 0 and second_lobe > 0):
+            raise PlotError(f"{path}:{number}: {crossings} crossings with lobes {first_lobe:g} V and {second_lobe:g} V")
+        key = (row[0], temp)
+        known, supplies, lobes = curves.setdefault(key, (drv, [], []))
+        if drv != known:
+            raise PlotError(f"{path}:{number}: DRV {drv:g} V at {row[0]} and {temp:g} C, which has {known:g} V")
+        if supplies and supply <= supplies[-1]:
+            raise PlotError(f"{path}:{number}: supply {supply:g} V does not rise from {supplies[-1]:g} V")
+        supplies.append(supply)
+        lobes.append(min(first_lobe, second_lobe) if crossings == 3 else 0.0)
+    if not curves:
+        raise PlotError(f"{path}: no curves")
+    return curves
+
+
+def lobe_figure(curves, limit=None):
+    """The smaller hold lobe against the supply at each condition, the worst, of greatest DRV, drawn bold."""
+    worst, _ = retention.worst({key: drv for key, (drv, _, _) in curves.items()})
+
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI, layout="constrained")
+    for (corner, temp), (drv, supplies, lobes) in curves.items():
+        colour = CORNER_COLOURS.get(corner, "black")
+        bold = (corner, temp) == worst
+        axes.plot(supplies, [lobe * 1000 for lobe in lobes], color=colour, linestyle="-" if temp > 27 else "--",
+                  linewidth=2.5 if bold else 1.2,
+                  label=f"{corner}, {datasheet.temperature(temp)} C, DRV {drv:.3f} V{', worst' if bold else ''}")
+        axes.plot(drv, 0, "o", color=colour)
+    if limit is not None:
+        axes.axvline(limit, color=MARK, linestyle=":", linewidth=2, label=f"limit, DRV at most {limit:g} V")
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("smaller hold lobe (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize="x-small", ncols=2)
+    return figure
+
+
+def save_png(figure, png, title=None):
+    """Writes a figure into png, which is replaced only once the image is whole, and closes the figure."""
     try:
         if title:
             figure.suptitle(title)
@@ -146,3 +245,42 @@ def write_png(kind, run_dir, png, title=None):
     finally:
         partial.unlink(missing_ok=True)
     return png
+
+
+def write_png(kind, run_dir, png, title=None):
+    """Draw the curves of one bench run into png, which is written only once the figure is whole."""
+    return save_png(FIGURES[kind](Path(run_dir)), png, title)
+
+
+def histogram_png(values_path, specification, name, png, title=None):
+    """The histogram of a row's samples at its worst condition, from a values file, into png."""
+    row = datasheet.measured_row(values_path, specification, name)
+    return save_png(histogram_figure(row), png, title)
+
+
+def lobe_png(curves_path, png, limit=None, title=None):
+    return save_png(lobe_figure(read_lobe_curves(curves_path), limit), png, title)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m coasize.plot",
+                                     description="draw the samples of a row at the condition of its worst sample")
+    parser.add_argument("kind", metavar="KIND", choices=("histogram",), help="histogram")
+    parser.add_argument("values", metavar="VALUES_CSV", help="signoff's spec/values.csv or its copy")
+    parser.add_argument("row", metavar="ROW", help="a row of the specification with samples")
+    parser.add_argument("png", metavar="PNG")
+    parser.add_argument("--spec", metavar="CONFIG", required=True,
+                        help="the signoff configuration of the run, read with its includes")
+    parser.add_argument("--title", metavar="TEXT", help="title above the figure")
+    args = parser.parse_args(argv)
+    try:
+        png = histogram_png(args.values, spec.read(args.spec), args.row, args.png, args.title)
+    except (datasheet.DatasheetError, spec.SpecError) as error:
+        print(f"coasize.plot: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -63,8 +63,11 @@ def test_rows_of_the_full_case():
     assert rows["read_snm_3sigma"].judged() == (pytest.approx(0.2801535830698497), pytest.approx(0.38153837164255183))
     assert rows["read_snm_3sigma"].status() == "met"
     assert rows["cell_area"].points() == [(7.2078, "the bounding box of dense6t_cell", None)]
-    assert rows["drv"].kind == "absent" and rows["drv"].reason == "signoff/dense6t.toml has no bench or cell named retention"
-    assert {name for name, row in rows.items() if row.kind == "absent"} == {"drv", "pattern", "critical_charge"}
+    assert rows["drv"].kind == "samples" and len(rows["drv"].values) == 8
+    assert rows["drv"].greatest() == (0.421, "fs, 125 C, sample 16", "fs_temp_125_sample_16")
+    assert rows["drv"].status() == "met"
+    assert rows["pattern"].reason == "signoff/dense6t.toml has no bench or cell named pattern"
+    assert {name for name, row in rows.items() if row.kind == "absent"} == {"pattern", "critical_charge"}
 
 
 def test_tables_of_the_full_case():
@@ -77,7 +80,12 @@ def test_tables_of_the_full_case():
     assert "   * - sf\n     - 125 C\n     - 40\n     - 0.3155\n     - 0.01178\n     - 0.2802\n" in text
     assert "   * - sf\n     - 125 C\n     - 40\n     - 0.2926\n     - 29\n     - 0.3155\n     - 0.01178\n" in text
     assert "   * - read_current\n     - ss, 125 C\n     - 139.8\n     - uA\n     - at least 15 uA\n     - met\n" in text
-    assert "   * - drv\n     - at most 0.45 V\n     - signoff/dense6t.toml has no bench or cell named retention\n" in text
+    assert "   * - pattern\n     - at most 0\n     - signoff/dense6t.toml has no bench or cell named pattern\n" in text
+    assert ".. list-table:: drv, data retention voltage (V), at most 0.45 V, met\n" in text
+    assert "     - Samples\n     - Greatest\n     - Sample of the greatest\n     - Mean\n" in text
+    assert "   * - fs\n     - 125 C\n     - 40\n     - 0.4210\n     - 16\n" in text
+    assert ".. |drv greatest| replace:: sample 16 at fs and 125 C\n" in text
+    assert "read_snm greatest" not in text
     assert ".. |read_snm_mismatch least| replace:: sample 29 at sf and 125 C\n" in text
     assert ".. |write_trip_current least| replace:: sf and -40 C\n" in text
     assert "read_snm_3sigma least" not in text
@@ -98,7 +106,7 @@ def test_least_folder(row, folder):
 
 
 @pytest.mark.parametrize("row, message", [
-    ("drv", "holds no drv: signoff/dense6t.toml has no bench or cell named retention"),
+    ("pattern", "holds no pattern: signoff/dense6t.toml has no bench or cell named pattern"),
     ("read_snm_3sigma", "judged by its statistic 3sigma and has no least"),
     ("cell_area", "cell_area is a figure of the layout and has no run folder"),
     ("nokit", "name no row 'nokit'"),
@@ -144,6 +152,43 @@ def test_equal_values_pick_the_first_condition_whatever_the_file_order(tmp_path)
     assert rows_of(path)["read_snm"].least()[1] == "ss, 125 C"
 
 
+@pytest.mark.parametrize("values", [("0.46", "0.47"), ("0.47", "0.46")])
+def test_worst_drv_condition_in_both_orders(tmp_path, values):
+    path = edited(tmp_path, ("drv,ss temp=-40 sample 1,0.106", f"drv,ss temp=-40 sample 1,{values[0]}"),
+                  ("drv,fs temp=125 sample 2,0.380", f"drv,fs temp=125 sample 2,{values[1]}"))
+    row = rows_of(path)["drv"]
+    condition, samples = row.worst_condition()
+    assert condition == (spec.Condition("ss", -40) if values[0] == "0.47" else spec.Condition("fs", 125))
+    assert max(samples.values()) == 0.47 and len(samples) == 40
+    assert row.greatest()[1] == ("ss, -40 C, sample 1" if values[0] == "0.47" else "fs, 125 C, sample 2")
+    assert row.status() == "not met"
+
+
+def test_worst_drv_condition_tie_keeps_the_specifications_first_whatever_the_file_order(tmp_path):
+    path = edited(tmp_path, ("drv,ss temp=-40 sample 1,0.106", "drv,ss temp=-40 sample 1,0.44"),
+                  ("drv,sf temp=125 sample 3,0.103", "drv,sf temp=125 sample 3,0.44"),
+                  ("drv,fs temp=125 sample 2,0.380", "drv,fs temp=125 sample 2,0.44"))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + lines[:1:-1]) + "\n")
+    row = rows_of(path)["drv"]
+    assert row.worst_condition()[0] == spec.Condition("ss", -40)
+    assert row.greatest()[1] == "ss, -40 C, sample 1"
+
+
+@pytest.mark.parametrize("values", [("0.2", "0.21"), ("0.21", "0.2")])
+def test_worst_condition_of_a_row_with_a_lower_limit_in_both_orders(tmp_path, values):
+    path = edited(tmp_path, ("ff temp=125 sample 1,0.349279", f"ff temp=125 sample 1,{values[0]}"),
+                  ("sf temp=125 sample 1,0.322321", f"sf temp=125 sample 1,{values[1]}"))
+    condition, _ = rows_of(path)["read_snm_mismatch"].worst_condition()
+    assert condition == spec.Condition("ff" if values[0] == "0.2" else "sf", 125)
+
+
+@pytest.mark.parametrize("name", ["read_snm", "read_snm_3sigma", "cell_area", "pattern"])
+def test_worst_condition_needs_samples(name):
+    with pytest.raises(datasheet.DatasheetError, match=f"row {name} has no samples"):
+        rows_of(FULL)[name].worst_condition()
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_three_sigma_pair_in_both_orders(tmp_path, order):
     pair = ['read_snm_3sigma,"sf temp=125, 3sigma of 40 samples",0.2801535830698497,V,layout',
@@ -184,6 +229,8 @@ def test_three_sigma_against_an_upper_limit(tmp_path):
     ('3sigma of 40 samples",0.2801535830698497', '3sigma of 40 samples",0.11999', "read_snm_3sigma", "not met",
      "0.11999"),
     ('3sigma of 40 samples",0.2801535830698497', '3sigma of 40 samples",0.12', "read_snm_3sigma", "met", "0.1200"),
+    ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.4501", "drv", "not met", "0.4501"),
+    ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.45", "drv", "met", "0.4500"),
 ])
 def test_value_at_and_just_past_a_limit(tmp_path, old, new, row, status, shown):
     path = edited(tmp_path, (old, new))
@@ -200,6 +247,8 @@ def test_value_at_and_just_past_a_limit(tmp_path, old, new, row, status, shown):
     ("0.327355,V,layout", "0.327355,V,", "line 14: no netlist"),
     ("sample 29,0.292616,V,layout", "sample 29,0.292616,V,schematic", "mixes the netlists 'layout', 'schematic'"),
     ("read_snm,sf temp=125", "read_snm,sf temp 125", "where 'sf temp 125' of read_snm is not 'CORNER temp=T'"),
+    ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.421 V", "value '0.421 V' of drv at fs temp=125"),
+    ("drv,fs temp=125 sample 16,0.421,V", "drv,fs temp=125 sample 16,0.421,mV", "row drv has the units 'V', 'mV'"),
 ])
 def test_garbled_file_fails(tmp_path, old, new, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
@@ -245,8 +294,12 @@ def test_only_the_first_line_may_be_a_note(tmp_path):
     ('"ff temp=125, 3sigma of 40 samples",0.31', '"ff temp=125, mean of 40 samples",0.31', "names the statistic 3sigma"),
     ("cell_area,the bounding box of dense6t_cell,7.2078,um2,layout\n", "",
      "has no cell_area, which signoff/dense6t.limits.toml names"),
-    ("cell_area,", "drv,ss temp=125,0.3,V,layout\ncell_area,",
-     "values of drv, whose figure retention.drv comes from no bench or cell"),
+    ("cell_area,", "pattern,ss temp=125,0,,layout\ncell_area,",
+     "values of pattern, whose figure pattern.errors comes from no bench or cell"),
+    ("drv,fs temp=125 sample 40,0.388,V,layout\n", "",
+     "has no drv at 'fs temp=125 sample 40', which signoff/dense6t.limits.toml names"),
+    ("drv,fs temp=125 sample 40,", "drv,tt temp=125 sample 40,",
+     "drv at 'tt temp=125 sample 40', a condition that signoff/dense6t.limits.toml does not name"),
     ("read_current,ss", "nokit,ss", "row 'nokit', which signoff/dense6t.toml and its includes do not name"),
 ])
 def test_condition_missing_or_not_named_fails(tmp_path, old, new, message):
@@ -303,7 +356,7 @@ def test_statistics_the_datasheet_cannot_read_fail(change, message):
 
 
 def test_values_older_than_the_specification_fail():
-    with pytest.raises(datasheet.DatasheetError, match="has no read_snm_3sigma, which signoff/dense6t.rows.toml names"):
+    with pytest.raises(datasheet.DatasheetError, match="has no drv, which signoff/dense6t.limits.toml names"):
         rows_of(CASES / "values.csv")
 
 
@@ -332,7 +385,7 @@ def test_datasheet_pictures_are_made_by_make_datasheet():
         assert f"doc/{picture}" in makefile, picture
 
     values_page = (ROOT / "doc" / "dense6t_values.rst").read_text()
-    used = set(re.findall(r"\|([a-z0-9_]+ least)\|", page))
+    used = set(re.findall(r"\|([a-z0-9_]+ (?:least|greatest))\|", page))
     assert used
     for name in used:
         assert f".. |{name}| replace:: " in values_page, name
@@ -356,8 +409,8 @@ def test_command_exit_codes(tmp_path, capsys):
     assert capsys.readouterr().err.startswith("coasize: ")
     assert not (tmp_path / "bad.rst").exists()
 
-    assert cli.main(["least", str(values), "drv", "--spec", CONFIG]) == 2
-    assert capsys.readouterr().err == f"coasize: {values} holds no drv: {CONFIG} has no bench or cell named retention\n"
+    assert cli.main(["least", str(values), "pattern", "--spec", CONFIG]) == 2
+    assert capsys.readouterr().err == f"coasize: {values} holds no pattern: {CONFIG} has no bench or cell named pattern\n"
     assert cli.main(["least", str(values), "drv", "--spec", "signoff/absent.toml"]) == 2
     assert capsys.readouterr().err == "coasize: specification file not found: signoff/absent.toml\n"
 

@@ -9,6 +9,10 @@ SEED = 8
 TEMPERATURES = (-40, 27, 125)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
+# made-up centres of the drv samples, in the specification's order of conditions
+DRV_CENTRES = {("ss", -40): 0.10, ("ss", 125): 0.21, ("ff", -40): 0.12, ("ff", 125): 0.25,
+               ("sf", -40): 0.15, ("sf", 125): 0.11, ("fs", -40): 0.30, ("fs", 125): 0.39}
+
 
 def main(out=HERE / "full.csv"):
     text = (HERE / "values.csv").read_text()
@@ -30,6 +34,8 @@ def main(out=HERE / "full.csv"):
              for sample in range(1, 41)]
     rows += [["write_noise_margin", f"{corner} temp={temp}", f"{draw.uniform(0.35, 0.55):.6f}", "V", "layout"]
              for corner in CORNERS for temp in TEMPERATURES]
+    rows += [["drv", f"{corner} temp={temp} sample {sample}", f"{draw.gauss(centre, 0.015):.3f}", "V", "layout"]
+             for (corner, temp), centre in DRV_CENTRES.items() for sample in range(1, 41)]
 
     with open(out, "w", newline="") as made:
         made.write(f"# made by tests/cases/datasheet/make_full.py: values.csv, then from line "
