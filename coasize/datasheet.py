@@ -20,8 +20,8 @@ WHERE_FORMS = "'CORNER temp=T', 'CORNER temp=T sample N' or 'CORNER temp=T, STAT
 STATISTICS = ("3sigma",)
 
 DIGITS = 4
-# the write sweep steps the bitline by 1 mV, so a fourth figure would be noise
-FIGURE_DIGITS = {"write.write_margin": 3}
+# the write sweep steps the bitline by 1 mV and the retention bisection stops at 1 mV, so a fourth figure would be noise
+FIGURE_DIGITS = {"write.write_margin": 3, "retention.drv": 3}
 
 
 class DatasheetError(ValueError):

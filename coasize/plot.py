@@ -153,6 +153,10 @@ def histogram_figure(row):
         if bound in row.spec:
             axes.axvline(row.spec[bound], color=MARK, linestyle="--", linewidth=2,
                          label=f"limit, {words} {row.spec[bound]:g} {row.unit}")
+    # room on both sides, which the histogram's edges otherwise hold to
+    shown = [*samples.values(), *(row.spec[bound] for bound in ("min", "max") if bound in row.spec)]
+    room = 0.08 * (max(shown) - min(shown)) or 0.05 * abs(max(shown)) or 1.0
+    axes.set_xlim(min(shown) - room, max(shown) + room)
     axes.set_xlabel(f"{row.name} ({row.unit})")
     axes.set_ylabel("samples")
     axes.set_title(f"{row.name} at {condition.corner} and {datasheet.temperature(condition.temp)} C")

@@ -83,7 +83,7 @@ def test_tables_of_the_full_case():
     assert "   * - pattern\n     - at most 0\n     - signoff/dense6t.toml has no bench or cell named pattern\n" in text
     assert ".. list-table:: drv, data retention voltage (V), at most 0.45 V, met\n" in text
     assert "     - Samples\n     - Greatest\n     - Sample of the greatest\n     - Mean\n" in text
-    assert "   * - fs\n     - 125 C\n     - 40\n     - 0.4210\n     - 16\n" in text
+    assert "   * - fs\n     - 125 C\n     - 40\n     - 0.421\n     - 16\n" in text
     assert ".. |drv greatest| replace:: sample 16 at fs and 125 C\n" in text
     assert "read_snm greatest" not in text
     assert ".. |read_snm_mismatch least| replace:: sample 29 at sf and 125 C\n" in text
@@ -230,7 +230,7 @@ def test_three_sigma_against_an_upper_limit(tmp_path):
      "0.11999"),
     ('3sigma of 40 samples",0.2801535830698497', '3sigma of 40 samples",0.12', "read_snm_3sigma", "met", "0.1200"),
     ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.4501", "drv", "not met", "0.4501"),
-    ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.45", "drv", "met", "0.4500"),
+    ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.45", "drv", "met", "0.450"),
 ])
 def test_value_at_and_just_past_a_limit(tmp_path, old, new, row, status, shown):
     path = edited(tmp_path, (old, new))
