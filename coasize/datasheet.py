@@ -451,7 +451,7 @@ def render(values_path, specification, command, commit, uncommitted=False):
         lines += heading("Figures under mismatch")
         lines += ["Each sample draws its mismatch with a fixed seed. Sigma is the sample standard deviation, "
                   "with n - 1 in the divisor. A row with an upper limit shows its greatest sample at each "
-                  "condition, and any other row its least. A 3sigma row is judged at the mean less three sigma "
+                  "condition, and a row with a lower limit or none its least. A 3sigma row is judged at the mean less three sigma "
                   "against a lower limit and at the mean plus three sigma against an upper one.", ""]
         for row in sampled:
             lines += samples_table(row) if row.kind == "samples" else statistic_table(row)

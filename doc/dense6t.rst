@@ -103,7 +103,52 @@ Sign-off simulates each testbench on the netlist extracted from the layout, at t
 
 The PDK's corner sections are named against the behaviour of the devices in the extracted dense6t. In the section sf the cell behaves as fast NMOS with slow PMOS, and in fs as slow NMOS with fast PMOS. The pull-up currents below show the PMOS side of it. The NMOS side comes from ``signoff sim signoff/dense6t.toml currents --corner CORNER --at temp=-40,27,125`` on the extracted cell at commit e5466a0, whose read current at 125 C was 188.8 uA at sf against 146.2 uA at fs.
 
+Lone devices of the cell's sizes skew the same way. scripts/device_currents.py simulates a pull-down, an access device and a pull-up with the sizes and diffusion of PD0, PG0 and PU0 in the schematic, in each section of the kit without mismatch, with gate and drain at one bias, and compares each section with tt at the same temperature and bias. At 1.8 V and at 0.3 V, and at -40, 27 and 125 C alike, sf gives fast NMOS with slow PMOS and fs slow NMOS with fast PMOS, the reverse of what the comments in the kit's sky130.lib.spice say of these sections. The table holds its currents at 125 C from its run at commit fd61a17, which wrote all of them to scripts/device_currents.txt.
+
+.. list-table:: Drain current of lone devices at 125 C, gate and drain at the bias
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Section
+     - Pull-down at 1.8 V (uA)
+     - Pull-up at 1.8 V (uA)
+     - Pull-down at 0.3 V (nA)
+     - Pull-up at 0.3 V (nA)
+     - Behaves as
+   * - tt
+     - 471.1
+     - 84.89
+     - 3.862
+     - 43.08
+     - typical NMOS with typical PMOS
+   * - ss
+     - 404.2
+     - 66.59
+     - 1.479
+     - 15.06
+     - slow NMOS with slow PMOS
+   * - ff
+     - 550.2
+     - 106.7
+     - 9.385
+     - 121.9
+     - fast NMOS with fast PMOS
+   * - sf
+     - 507.8
+     - 67.65
+     - 12.46
+     - 6.9
+     - fast NMOS with slow PMOS
+   * - fs
+     - 434.8
+     - 101.9
+     - 1.178
+     - 238.6
+     - slow NMOS with fast PMOS
+
 ``make datasheet`` runs the spec check of sign-off, copies its spec/values.csv to doc/dense6t_values.csv and writes the tables below from that copy and the specification with ``coasize datasheet``. tests/test_datasheet.py checks that the committed tables are what the command writes from the committed copy.
+
+``make datasheet`` stops where sign-off fails. The run at commit 1263a69 that made the tables below ended SIGNOFF FAIL. Its spec check failed on the row dense6t:spec:drv of signoff/pending, under which nothing failed once the retention bench was built, besides the row pattern, which is open. Every row with a figure was met. The steps of the target after the run were then run by hand, as the Makefile writes them, on that run's values.
 
 .. include:: dense6t_values.rst
 
@@ -137,10 +182,29 @@ The curves come from the same run as the tables. ``make datasheet`` draws each w
 
    The read N-curve at |write_trip_current least|, where write_trip_current is least. It is the current into q against q, with the crossings A, B and C and the figures SVNM, SINM, WTV and WTI marked.
 
+Data retention
+~~~~~~~~~~~~~~
+
+The data retention voltage (DRV) is the lowest supply at which the cell in hold keeps its state. The testbench retention.sp draws the hold butterfly, and ``python3 -m coasize.retention`` bisects the supply in whole millivolts from 50 mV to 600 mV. A supply where the two curves cross three times holds, one where they cross once has lost the state, and the DRV is the lowest supply seen to hold. Each run folder keeps the steps of its bisection in retention.csv. The drv table above gives the greatest of the 40 samples at each condition, and the greatest of all is |drv greatest|.
+
+Sign-off gives sample N the seed N at every condition, and sample 11 holds the greatest DRV at six of the eight conditions.
+
+.. figure:: dense6t_drv_histogram.png
+   :alt: DRV of the 40 mismatch samples of dense6t at the condition that holds the greatest
+
+   The DRV of the 40 samples at the condition that holds the greatest, |drv greatest|, with the greatest and the limit marked. ``make datasheet`` draws it from doc/dense6t_values.csv with ``python -m coasize.plot histogram``, from the same run as the tables.
+
+.. figure:: dense6t_drv_curve.png
+   :alt: smaller hold lobe of the extracted dense6t against the supply at each corner at -40 C and 125 C
+
+   The smaller hold lobe of the extracted cell without mismatch against the supply on 10 mV steps from 50 mV to 600 mV, at each corner at -40 C (dashed) and 125 C, with the DRV of each condition's bisection as a dot and the limit dotted.
+
+``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv at commit e9d85e4 with scripts/drv_curve.py. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 2`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.57 mV for each mV of supply at fs and 125 C, whose nominal DRV of 0.392 V is the highest of the ten conditions. There the lobe is 32.7 mV at 0.45 V.
+
 Testbenches
 -----------
 
-The testbenches are ngspice decks in benches/dense6t. Each instantiates the cell as xdut with VPB on the supply and VNB at ground, and reaches the storage nodes as xdut.q and xdut.qb. Where a figure needs the butterfly square or the N-curve crossings, the deck writes its curves with wrdata and ``python3 -m coasize.post KIND`` prints the figures.
+The testbenches are ngspice decks in benches/dense6t. Each instantiates the cell as xdut with VPB on the supply and VNB at ground, and reaches the storage nodes as xdut.q and xdut.qb. Where a figure needs the butterfly square or the N-curve crossings, the deck writes its curves with wrdata and ``python3 -m coasize.post KIND`` prints the figures. Sign-off runs retention.sp through a command, ``python3 -m coasize.retention benches/dense6t/retention.sp``, which drives ngspice step by step and prints drv.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +227,9 @@ The testbenches are ngspice decks in benches/dense6t. Each instantiates the cell
    * - ncurve.sp
      - write_trip_current, static_voltage_noise_margin, static_current_noise_margin, write_trip_voltage
      - Read bias, WL, BL and BLB at the supply, q swept from ground to 20 mV above the supply in 1 mV steps while the current into q is recorded.
+   * - retention.sp
+     - drv
+     - Hold bias, WL at ground and BL and BLB at the supply. At each supply that ``python3 -m coasize.retention`` asks for, q and then qb forced through 1 mOhm from 5% of the supply below ground to 5% above the supply, with the other node's forcing resistor at 1e18 Ohm.
 
 The specification row standby_leakage reads the figure leakage of currents.sp.
 

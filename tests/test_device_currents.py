@@ -108,7 +108,13 @@ def test_committed_table_and_datasheet_name_the_same_skew():
     assert text.startswith("# written by scripts/device_currents.py: ")
     verdicts = dict(line.split(None, 1) for line in text.split("typical within 2%:\n", 1)[1].splitlines())
     assert verdicts["fs"] == "slow NMOS with fast PMOS" and verdicts["sf"] == "fast NMOS with slow PMOS"
+    saturation, subthreshold = (
+        {words[0]: words[2:] for words in map(str.split, block.splitlines()) if len(words) == 5 and words[1] == "125"}
+        for block in text.split("at VGS = VDS = ")[1:])
+
+    # the datasheet's table at 125 C: pull-down and pull-up at 1.8 V, then at 0.3 V
     page = (ROOT / "doc" / "dense6t.rst").read_text()
-    for section in ("sf", "fs"):
-        assert f"   * - {section}\n" in page
-        assert f"     - {verdicts[section]}\n" in page
+    for section in ("tt", "ss", "ff", "sf", "fs"):
+        cells = [saturation[section][0], saturation[section][2], subthreshold[section][0],
+                 subthreshold[section][2], verdicts[section]]
+        assert f"   * - {section}\n" + "".join(f"     - {cell}\n" for cell in cells) in page, section
