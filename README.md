@@ -60,6 +60,7 @@ On a fresh machine, from the repository's root:
 | `make unit` | pytest in `.venv`, which fails when it collects no test |
 | `make signoff` | `signoff run` on every signoff/*.toml but the limits and rows files, with `.venv/bin` first on PATH and `-j` from `nproc` (`JOBS=` sets it) |
 | `make datasheet` | `make venv` and `make cells`, then signoff's spec check of dense6t with `.venv/bin` first on PATH, and from its values the tables and pictures of doc/dense6t.rst, which name the command and the commit it ran at. CI does not run it. |
+| `make drv-curve` | `make venv` and `make cells`, then scripts/drv_curve.py, which runs the retention bench without mismatch at every corner and at -40 and 125 C and scans the smaller hold lobe from 0.05 V to 0.60 V on 10 mV steps in each run, into doc/dense6t_drv_curve.csv and .png. It fails where the scan disagrees with the bisection. CI does not run it. |
 
 Where python3 is a pyenv shim, `make venv` builds the venv from the interpreter that the shim resolves to, so the venv keeps working with an empty HOME. The schematics in cells/ are committed and are marked as generated on their first line. Everything in build/ is remade.
 
@@ -72,7 +73,7 @@ The two commands that make a cell take a sizing file.
     .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
     .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
 
-Four more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --spec CONFIG --run COMMAND --commit HASH [--uncommitted]` writes the result tables from the spec/values.csv of a sign-off run, against the rows and corners of the configuration CONFIG and the files it includes, and names the run by its command and commit. `coasize least VALUES_CSV ROW --spec CONFIG` prints the run folder, BENCH/CONDITION, where a row's figure is least, and `coasize picture GDS PNG` draws a layout with the PDK's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one testbench left in a sign-off run folder, KIND being butterfly, write, write_butterfly or ncurve, and needs the plot extra (matplotlib). doc/dense6t.rst is the datasheet of dense6t, and `make datasheet` remakes its tables and pictures.
+Four more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --spec CONFIG --run COMMAND --commit HASH [--uncommitted]` writes the result tables from the spec/values.csv of a sign-off run, against the rows and corners of the configuration CONFIG and the files it includes, and names the run by its command and commit. `coasize least VALUES_CSV ROW --spec CONFIG` prints the run folder, BENCH/CONDITION, where a row's figure is least, and `coasize picture GDS PNG` draws a layout with the PDK's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one testbench left in a sign-off run folder, KIND being butterfly, write, write_butterfly or ncurve, and needs the plot extra (matplotlib). `python3 -m coasize.plot histogram VALUES_CSV ROW PNG --spec CONFIG` draws the samples of a row at its worst condition with the limit. doc/dense6t.rst is the datasheet of dense6t, and `make datasheet` remakes its tables and pictures.
 
 ## Sweep
 
