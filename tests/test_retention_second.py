@@ -28,6 +28,12 @@ NCURVE_DECK = CASES / "hold_ncurve.sp"
 PROCESS = "ss"
 TEMP = -40
 
+# The transient hold runs at fs and 125 C as well, where the dense cell's DRV is worst (fs behaves
+# as slow NMOS with fast PMOS on this kit) and the cell's currents are far larger, so that the
+# plan's 1 s hold can show a cell below its DRV losing its state.
+HOT_PROCESS = "fs"
+HOT_TEMP = 125
+
 # signoff's sample 1 at this condition, reached through the header alone
 SAMPLE = 1
 
@@ -111,9 +117,9 @@ class Run:
     cpu: float = None
 
 
-def run_bench(folder, cell, sample, setting):
+def run_bench(folder, cell, sample, setting, process=PROCESS, temp=TEMP):
     folder = prepare(folder)
-    header = write_header(folder / "header.spice", sample=sample)
+    header = write_header(folder / "header.spice", process, temp, sample)
     netlist = SCHEMATIC if cell == "dense6t" else skewed_netlist(folder)
     options, idle = SETTINGS[setting]
     out = io.StringIO()
@@ -136,15 +142,15 @@ class Runs:
         self.folder = Path(folder)
         self.started = {}
 
-    def start(self, cell="dense6t", sample=None, setting="default"):
-        key = (cell, sample, setting)
+    def start(self, cell="dense6t", sample=None, setting="default", process=PROCESS, temp=TEMP):
+        key = (cell, sample, setting, process, temp)
         if key not in self.started:
             folder = self.folder / "_".join(str(part) for part in key)
             self.started[key] = POOL.submit(run_bench, folder, *key)
         return self.started[key]
 
-    def result(self, cell="dense6t", sample=None, setting="default"):
-        return self.start(cell, sample, setting).result()
+    def result(self, cell="dense6t", sample=None, setting="default", process=PROCESS, temp=TEMP):
+        return self.start(cell, sample, setting, process, temp).result()
 
 
 @pytest.fixture(scope="module")
@@ -270,12 +276,12 @@ def printed(log, names):
     return figures
 
 
-def run_transient(folder, hold):
+def run_transient(folder, hold, process=PROCESS, temp=TEMP):
     folder = prepare(folder)
-    write_header(folder / "header.spice")
+    write_header(folder / "header.spice", process, temp)
     shutil.copy(SCHEMATIC, folder / "dense6t_cell.spice")
     shutil.copy(skewed.CELL, folder / "dense6t_skewed.spice")
-    shutil.copy(hold_transient.path(hold), folder / "run.sp")
+    shutil.copy(hold_transient.path(hold, (process, temp)), folder / "run.sp")
     code, log, cpu = simulate.ngspice(folder)
     message = simulate.failure(code, log, folder)
     if message:
@@ -433,6 +439,20 @@ def test_section_without_mismatch_switch_fails(tmp_path):
         write_header(tmp_path / "header.spice", sample=SAMPLE, section=section)
 
 
+def test_transient_decks_of_each_condition_have_their_own_names():
+    names = [hold_transient.path(hold, condition).name
+             for condition, holds in hold_transient.CONDITIONS.items() for hold in holds]
+    assert len(set(names)) == len(names)
+    assert hold_transient.CONDITION == (PROCESS, TEMP)
+    assert (HOT_PROCESS, HOT_TEMP) in hold_transient.CONDITIONS
+
+
+@pytest.mark.parametrize("condition, hold", [(("fs", -40), 1), (("ss", 125), 1), (("fs", 125), 30)])
+def test_transient_generator_refuses_a_condition_or_hold_without_a_deck(condition, hold):
+    with pytest.raises(ValueError, match="no "):
+        hold_transient.deck(hold, 392, 511, condition)
+
+
 def test_skewed_cell_matches_its_generator():
     assert skewed.CELL.read_text() == skewed.cell()
 
@@ -578,4 +598,46 @@ def test_hold_below_drv_for_1_s_reads_the_other_data(transients):
 
 def test_hold_below_drv_for_30_s_reads_the_other_data(transients):
     figures, _ = transients[30]
+    assert data_of(figures["below_read"]) == 0
+
+
+# 3. transient hold at fs and 125 C
+
+def test_transient_deck_at_fs_125_matches_its_generator_at_the_measured_drvs(runs):
+    hot = {"process": HOT_PROCESS, "temp": HOT_TEMP}
+    runs.start(**hot)
+    runs.start(cell="skewed", **hot)
+    dense, skewed_drv = millivolts(drv_of(runs.result(**hot))), millivolts(drv_of(runs.result(cell="skewed", **hot)))
+    condition = (HOT_PROCESS, HOT_TEMP)
+    arguments = hold_transient.arguments(dense, skewed_drv, condition)
+    for hold in hold_transient.holds(condition):
+        expected = hold_transient.deck(hold, dense, skewed_drv, condition)
+        assert hold_transient.path(hold, condition).read_text() == expected, \
+            f"the decks are not those of python3 tests/cases/retention/hold_transient.py {arguments}"
+
+
+def test_skewed_cell_loses_q_high_first_at_fs_125(runs):
+    run = runs.result(cell="skewed", process=HOT_PROCESS, temp=HOT_TEMP)
+    (lowest,) = [step for step in run.steps if step.supply == drv_of(run)]
+    low_lobe, high_lobe = lowest.lobes
+    assert high_lobe < low_lobe
+
+
+@pytest.fixture(scope="module")
+def hot_transients(tmp_path_factory):
+    condition = (HOT_PROCESS, HOT_TEMP)
+    started = {hold: POOL.submit(run_transient, tmp_path_factory.mktemp(f"retention_hold_fs_125_{hold}s"), hold,
+                                 *condition)
+               for hold in hold_transient.holds(condition)}
+    return {hold: future.result() for hold, future in started.items()}
+
+
+@pytest.mark.parametrize("cell", ["dense", "above"])
+def test_hold_above_drv_for_1_s_keeps_the_data_at_fs_125(hot_transients, cell):
+    figures, _ = hot_transients[1]
+    assert data_of(figures[f"{cell}_read"]) == 1
+
+
+def test_hold_below_drv_for_1_s_reads_the_other_data_at_fs_125(hot_transients):
+    figures, _ = hot_transients[1]
     assert data_of(figures["below_read"]) == 0
