@@ -16,7 +16,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The hold N-curve of a CR = 2 cell at ss and -40 C gave a different count of zero crossings for each setting of gmin and abstol, since near the DRV the channel currents lie below the current through gmin. The DRV moved by 0.2 V to 0.3 V across its limit.
      - high
      - Retention decks set ``gmin=1e-18 abstol=1e-18``. DRV comes from the smaller lobe of the hold butterfly on a 10 mV grid, with the N-curve crossing count as its second method.
-     - For the standby leakage, which rests on the same currents, tests/test_second_methods.py::test_leakage_does_not_rest_on_the_solver_floor ran and passes: at tt and 27 C the leakage stays at 14.922 pA when gmin and abstol drop tenfold, against 23.92 pA (a scratch run of the bench without the option line) with the default options. The DRV test (DRV moving by less than 5 mV when both options drop tenfold) and the transient hold are not written, since DRV is not built.
+     - For the standby leakage, which rests on the same currents, tests/test_second_methods.py::test_leakage_does_not_rest_on_the_solver_floor ran and passes: at tt and 27 C the leakage stays at 14.922 pA when gmin and abstol drop tenfold, against 23.92 pA (a scratch run of the bench without the option line) with the default options. For DRV, tests/test_retention_second.py ran and passes at ss and -40 C. With gmin and abstol at 1e-19 and the idle resistance at 1e19 Ohm the bench's DRV stays at 0.084 V, and that of mismatch sample 1 at 0.141 V (test_tenfold_settings_move_drv_less_than_5_mv and test_tenfold_settings_move_drv_of_a_sample_less_than_5_mv). The hold N-curve, bisected the same way, loses its middle crossing at 84 mV, the supply at which the butterfly's smaller lobe closes (test_ncurve_sees_the_butterfly_drv_within_5_mv). The DRV comes from a bisection on the supply, not from the 10 mV grid.
    * - 2
      - The planted fault (pull-down shrunk to the access width) was aimed at the nominal read SNM row, which such a cell still meets, so the faults check could never catch it.
      - high
@@ -71,7 +71,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The idle forcing resistor of 1 TOhm loads the free storage node with 1 pS, as much as the default gmin. At ss and -40 C it raised the hold-butterfly DRV of the dense cell from 167 mV to 218 mV with its source at ground, to 286 mV with it at VDD, and with the source following the forced node, as the butterfly bench has it, the butterfly had one crossing up to 0.32 V and five up to 0.41 V. Dropping gmin and abstol tenfold moved none of these by more than 5 uV, so the planned tenfold test could not see the fault. A 10 ms hold kept more than half the supply across a cell 17 mV below the DRV, so the transient check could not fail.
      - high
      - Retention decks put 1e18 Ohm in series with the idle source, in the butterfly and the N-curve alike, and the tenfold test raises that resistance tenfold as well. The transient second method holds for 1 s and adds a cell 10 mV below the DRV that must lose its state.
-     - tests/test_forcing_resistor.py with tests/cases/hold_butterfly_idle.sp and tests/cases/hold_transient.sp, which keep the failing figures and check that 1e18 Ohm is converged. The DRV bench is not built, so its own tenfold test and transient have not run yet.
+     - tests/test_forcing_resistor.py with tests/cases/hold_butterfly_idle.sp and tests/cases/hold_transient.sp, which keep the failing figures and check that 1e18 Ohm is converged. On the retention bench itself, tests/test_retention_second.py ran at ss and -40 C. With 1 TOhm in the bench the nominal butterfly crosses five times at 0.393 V, so the bench stops with an error, and sample 1 gives 0.313 V against 0.141 V. The tenfold test moves that faulty figure by 19 mV, so it sees the fault that the old test could not. The 1 s transient hold keeps the data 10 mV above the DRV of the dense cell and of a copy with XPD1 narrowed to 0.42 um. At ss and -40 C that copy, held 10 mV below its DRV of 0.214 V, still reads its old data after 1 s, a listed miss (test_hold_below_drv_for_1_s_reads_the_other_data). It flipped at 10.3 s, and a 30 s hold passes. At fs and 125 C the same 1 s hold passes in both directions, with the copy's DRV at 0.511 V.
    * - 13
      - The budget priced a run at 4.5 s, while a one-cell run with the kit's library took 6.5 s to 7.7 s here, and it left out the post script that starts after about 530 runs of each design. Recounted, sign-off of both designs needs about 79 minutes on 2 cores before installation, tests and builds. The bisection fallback only shortens the 51-step sweep, which is 0.4 s to 0.6 s of each DRV run, so it saves about 2.4 CPU minutes per design.
      - medium
