@@ -1,14 +1,18 @@
+import csv
+import io
 import os
+import re
 import shutil
 import signal
 import subprocess
 import threading
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from coasize import kit, netlist
+from coasize import kit, netlist, retention
 from coasize.measure import butterfly, ncurve, wrdata, write
 
 LARGEST_DECK = 64
@@ -63,6 +67,13 @@ FORCED_OPTIONS = "reltol=1e-6"
 # decks of eight 0.23, since the waiting cells are solved at every step.
 WRITE_DECK = 4
 
+# Every cell of a retention deck is solved at every step of every other cell's bisection, and a
+# step at which one cell falls back to gmin stepping takes all cells with it, so at ss and -40 C
+# a deck of 16 candidates of the default sweep cost 46 CPU seconds against 9.5 for the same cells
+# in decks of one. At 125 C larger decks cost less. Decks of four cost 0.78 of decks of one over
+# the default sweep's DRV stage (README, Cost).
+RETENTION_DECK = 4
+
 FILES = ("read_q.txt", "read_qb.txt", "hold_qb.txt", "hold_q.txt", "leakage.txt", "read_current.txt",
          "pullup_current.txt")
 WRITE_FILES = tuple(f"{kind}{index}.txt" for index in range(LARGEST_DECK) for kind in ("coarse", "window"))
@@ -73,6 +84,11 @@ FIGURES = ("read_snm", "hold_snm", "write_margin", "write_trip_current", "static
 UNITS = {"read_snm": "V", "hold_snm": "V", "write_margin": "V", "write_trip_current": "uA",
          "static_voltage_noise_margin": "V", "static_current_noise_margin": "uA", "write_trip_voltage": "V",
          "read_current": "uA", "pullup_current": "uA", "leakage": "pA"}
+
+# the figure of the retention decks, and the table of their bisections beside each cell's steps
+RETENTION_FIGURES = ("drv",)
+BISECTIONS = "drv.csv"
+BISECTION_COLUMNS = ("cell", "drv", "reason")
 
 
 # ngspice runs in their own sessions, so that a Ctrl-C reaches only coasize, which stops them
@@ -116,6 +132,16 @@ def _window_points():
     return HELD_STEPS + round(WINDOW / WRITE_STEP) + 1
 
 
+def _names(sizings):
+    """The subcircuit names of a deck's sizings, of which it holds 1 to LARGEST_DECK, each once."""
+    if not 0 < len(sizings) <= LARGEST_DECK:
+        raise SimulationError(f"a deck holds 1 to {LARGEST_DECK} candidates, not {len(sizings)}")
+    names = [subcircuit(sizing) for sizing in sizings]
+    if len(set(names)) != len(names):
+        raise SimulationError("a deck holds the same sizing twice")
+    return names
+
+
 def models(process, through_lib=False):
     """The kit's models of one corner: its files included directly, as signoff loads them, or through .lib."""
     if through_lib:
@@ -136,11 +162,7 @@ def deck_text(condition, sizings, part="forced", through_lib=False):
     if part not in PARTS:
         raise SimulationError(f"deck part {part!r} is not one of {', '.join(PARTS)}")
     writes = part in ("write", "all")
-    if not 0 < len(sizings) <= LARGEST_DECK:
-        raise SimulationError(f"a deck holds 1 to {LARGEST_DECK} candidates, not {len(sizings)}")
-    names = [subcircuit(sizing) for sizing in sizings]
-    if len(set(names)) != len(names):
-        raise SimulationError("a deck holds the same sizing twice")
+    names = _names(sizings)
     vdd = condition.vdd
     count = range(len(sizings))
 
@@ -274,6 +296,56 @@ def deck_text(condition, sizings, part="forced", through_lib=False):
     return "\n".join(lines) + "\n"
 
 
+def retention_deck_text(condition, sizings):
+    """One deck of hold butterflies at one corner and temperature, which coasize.retention bisects.
+
+    Each sizing sits on a supply source of its own, with its bitlines and n-well on that supply,
+    since the bisection steps every cell to a supply of its own. One fraction source forces all
+    cells, each cell's forcing node at v(fraction) times its own supply, as in the retention bench.
+    The condition's supply plays no part.
+    """
+    names = _names(sizings)
+    options = " ".join(f"{name}={value:g}" for name, value in retention.OPTIONS.items())
+    lines = [f"coasize retention, {len(sizings)} candidates at {condition.process} and {condition.temp:g} C",
+             f"* bisected from {retention.LOWEST} mV to {retention.HIGHEST} mV in steps down to "
+             f"{retention.RESOLUTION} mV, "
+             f"{retention.POINTS} points from {retention.FORCED_LOW:g} to {retention.FORCED_HIGH:g} of the supply, "
+             f"noise floor {retention.NOISE_FLOOR:g} of the supply",
+             *models(condition.process),
+             f".temp {condition.temp:g}",
+             f".option {options}"]
+    for sizing, name in zip(sizings, names):
+        lines += [f".subckt {name} {netlist.CELL_PORTS}", *netlist.device_lines(sizing), ".ends"]
+
+    lines += ["",
+              "vwordline wl 0 0",
+              "vfraction fraction 0 0"]
+    for index, name in enumerate(names):
+        lines += [f"vsupply{index} supply{index} 0 {retention.HIGHEST / 1000:g}",
+                  f"x{index} supply{index} supply{index} wl supply{index} 0 supply{index} 0 {name}",
+                  f"bforce{index} force{index} 0 v=v(fraction)*v(supply{index})",
+                  f"rq{index} force{index} x{index}.q {retention.FORCING:g}",
+                  f"rqb{index} force{index} x{index}.qb {retention.IDLE:g}"]
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retention_cells(count):
+    """The names by which coasize.retention reaches each cell of a retention deck."""
+    return [retention.Cell(f"vsupply{index}", f"rq{index}", f"rqb{index}", f"v(x{index}.q)", f"v(x{index}.qb)")
+            for index in range(count)]
+
+
+def steps_file(index):
+    return f"steps{index}.csv"
+
+
 def _table(path, names, rows):
     """Columns of one wrdata file, which must hold exactly the expected vectors and rows."""
     columns = wrdata.read(path, names, least_rows=rows)
@@ -390,6 +462,48 @@ class Deck:
         return figures, failures
 
 
+class RetentionDeck:
+    """The bisections of a finished retention deck, read once, and the DRV of each of its candidates from its steps."""
+
+    def __init__(self, folder, condition, count):
+        self.folder = Path(folder)
+        self.condition = condition
+        path = self.folder / BISECTIONS
+        if not path.is_file():
+            raise retention.RetentionError(f"{path}: file not found (the retention run did not write it)")
+        rows = [row for row in csv.reader(io.StringIO(path.read_text(errors="replace"))) if row]
+        if not rows or tuple(rows[0]) != BISECTION_COLUMNS:
+            raise retention.RetentionError(f"{path}: the header is {rows[0] if rows else 'missing'}, "
+                                           f"not {','.join(BISECTION_COLUMNS)}")
+        if len(rows) - 1 != count:
+            raise retention.RetentionError(f"{path}: {len(rows) - 1} cells where the deck holds {count}")
+        self.bisections = []
+        for index, row in enumerate(rows[1:]):
+            if len(row) != len(BISECTION_COLUMNS) or row[0] != str(index):
+                raise retention.RetentionError(f"{path}:{index + 2}: {','.join(row)!r} is not the line of cell {index}")
+            drv, reason = row[1], row[2]
+            if bool(drv) == bool(reason):
+                raise retention.RetentionError(f"{path}:{index + 2}: a cell has either a DRV or a reason")
+            try:
+                value = float(drv) if drv else None
+            except ValueError:
+                raise retention.RetentionError(f"{path}:{index + 2}: not a number in {drv!r}") from None
+            self.bisections.append((value, reason))
+
+    def figures(self, index):
+        """The candidate's DRV in volts, recomputed from its steps, or the reason why it has none."""
+        drv, reason = self.bisections[index]
+        if reason:
+            return {}, {"drv": reason}
+        try:
+            found = retention.drv_of(retention.read_steps(self.folder / steps_file(index)))
+        except retention.RetentionError as error:
+            return {}, {"drv": str(error)}
+        if abs(found - drv) > 1e-9:
+            return {}, {"drv": f"the steps give a DRV of {found:.3f} V, the bisection {drv:.3f} V"}
+        return {"drv": found}, {}
+
+
 def _ngspice():
     found = shutil.which("ngspice")
     if found is None:
@@ -437,9 +551,12 @@ def run_deck(folder, text, part="forced"):
     """Runs one deck in its own folder, or reuses its finished run, and returns what happened.
 
     The result holds status 'done' or 'failed', ngspice's message for a failed run, the CPU
-    seconds of the run and whether it was reused. A finished run leaves done.txt last, so an
+    seconds of the run and whether it was reused. Part 'retention' runs a deck of
+    retention_deck_text through run_retention. A finished run leaves done.txt last, so an
     interrupted one runs again.
     """
+    if part == "retention":
+        return run_retention(folder, text)
     folder = Path(folder)
     deck = folder / "run.sp"
     done = folder / "done.txt"
@@ -462,6 +579,67 @@ def run_deck(folder, text, part="forced"):
         return {"status": "failed", "message": message, "cpu": cpu, "reused": False}
     done.write_text(f"{cpu:.3f} CPU seconds\n")
     return {"status": "done", "message": "", "cpu": cpu, "reused": False}
+
+
+@contextmanager
+def _piped(session):
+    """A retention session that stops its ngspice even when the first command fails."""
+    try:
+        session.__enter__()
+    except BaseException:
+        # retention.Session.__enter__ leaves ngspice running when its first command raises
+        if session.process is not None:
+            session.__exit__(None, None, None)
+        elif getattr(session, "stream", None) is not None:
+            session.stream.close()
+        raise
+    try:
+        yield session
+    finally:
+        session.__exit__(None, None, None)
+
+
+def run_retention(folder, text):
+    """Bisects every cell of a retention deck side by side, or reuses the finished run, and returns what happened.
+
+    Each cell's steps go to steps_file(index), and its DRV or the reason why its bisection failed
+    to BISECTIONS, both before done.txt. A cell whose bisection fails marks only itself. A deck
+    that ngspice cannot finish, or a step whose butterfly crosses neither once nor three times,
+    fails the whole deck, which the sweep splits in halves.
+    """
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    done = folder / "done.txt"
+    if done.is_file() and deck.is_file() and deck.read_text() == text:
+        return {"status": "done", "message": "", "cpu": float(done.read_text().split()[0]), "reused": True}
+
+    if STOPPING.is_set():
+        raise SimulationError("the sweep is stopping, so no deck starts")
+    folder.mkdir(parents=True, exist_ok=True)
+    done.unlink(missing_ok=True)
+    for path in [folder / BISECTIONS, *folder.glob("steps*.csv")]:
+        path.unlink(missing_ok=True)
+    deck.write_text(text)
+    count = len(re.findall(r"^vsupply\d+ ", text, flags=re.MULTILINE))
+    session = retention.Session(folder)
+    try:
+        with _piped(session):
+            results = retention.measure(session, retention_cells(count))
+    except (SimulationError, retention.RetentionError) as error:
+        return {"status": "failed", "message": str(error), "cpu": session.cpu, "reused": False}
+
+    table = io.StringIO()
+    writer = csv.writer(table, lineterminator="\n")
+    writer.writerow(BISECTION_COLUMNS)
+    for index, (steps, drv) in enumerate(results):
+        retention.write_steps(folder / steps_file(index), steps)
+        if isinstance(drv, retention.RetentionError):
+            writer.writerow((index, "", str(drv)))
+        else:
+            writer.writerow((index, f"{drv:.3f}", ""))
+    (folder / BISECTIONS).write_text(table.getvalue())
+    done.write_text(f"{session.cpu:.3f} CPU seconds\n")
+    return {"status": "done", "message": "", "cpu": session.cpu, "reused": False}
 
 
 def stop_all():

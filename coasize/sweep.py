@@ -13,7 +13,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from coasize import kit, simulate, spec
+from coasize import kit, retention, simulate, spec
 from coasize.layout import build
 from coasize.layout.bitcell import LayoutError
 from coasize.sizing import Sizing
@@ -26,10 +26,11 @@ STAGES = ("nominal", "mismatch", "drv")
 BUILT_STAGES = ("nominal",)
 
 # the rows of the specification that each stage screens; a binding row that none of them
-# names is judged by sign-off alone
+# names is judged by sign-off alone. The nominal stage judges drv without mismatch, by
+# bisection, and the drv stage is to judge it over its samples.
 STAGE_ROWS = {
     "area": ("cell_area",),
-    "nominal": ("read_snm", "write_margin", "read_current"),
+    "nominal": ("read_snm", "write_margin", "read_current", "drv"),
     "mismatch": ("read_snm_mismatch", "read_snm_3sigma", "write_margin_mismatch", "read_current_mismatch"),
     "drv": ("drv",),
 }
@@ -42,7 +43,7 @@ LEAST_LENGTH = {"sky130_fd_pr__pfet_01v8": 0.15, "sky130_fd_pr__nfet_01v8": 0.15
 
 COLUMNS = ("pullup_width", "access_width", "pulldown_width", "length", "pulldown_flavour", "access_flavour",
            "cell_ratio", "pullup_ratio", "area_um2", "seed", "corner", "temp", "vdd", "study", "status", "reason",
-           *simulate.FIGURES)
+           *simulate.FIGURES, *simulate.RETENTION_FIGURES)
 
 
 class SweepError(ValueError):
@@ -189,11 +190,18 @@ def binding_rows(specification):
             if ("min" in row or "max" in row) and not row.get("stretch")]
 
 
-def stage_of(row):
-    for stage, rows in STAGE_ROWS.items():
-        if row in rows:
-            return stage
-    return None
+def stages_of(row):
+    return [stage for stage, rows in STAGE_ROWS.items() if row in rows]
+
+
+def figure_of(specification, row):
+    return specification.rows[row]["figure"].split(".")[-1]
+
+
+def retention_rows(specification):
+    """The rows of the nominal stage that the retention decks measure."""
+    return [row for row in STAGE_ROWS["nominal"]
+            if row in specification.rows and figure_of(specification, row) in simulate.RETENTION_FIGURES]
 
 
 def read(path, root=None):
@@ -282,9 +290,11 @@ def _specification(files, root, source):
 
 
 def measured_rows(specification):
-    """Rows without samples whose figure the nominal stage measures, limits or not."""
+    """Rows without samples whose figure the nominal stage measures, limits or not, and the DRV rows,
+    whose value without mismatch it measures."""
     return [name for name, row in specification.rows.items()
-            if not row.get("samples") and row["figure"].split(".")[-1] in simulate.FIGURES]
+            if (not row.get("samples") and row["figure"].split(".")[-1] in simulate.FIGURES)
+            or name in retention_rows(specification)]
 
 
 def _conditions(tables, specification, source):
@@ -335,19 +345,28 @@ class Job:
     study: bool
     candidates: list
     write_only: bool = False
+    retention: bool = False
     folder: Path = None
     text: str = ""
 
+    @property
+    def part(self):
+        return "retention" if self.retention else "write" if self.write_only else "forced"
+
     def prepare(self, decks):
         sizings = [candidate.sizing for candidate in self.candidates]
-        self.text = simulate.deck_text(self.condition, sizings, "write" if self.write_only else "forced")
+        if self.retention:
+            self.text = simulate.retention_deck_text(self.condition, sizings)
+        else:
+            self.text = simulate.deck_text(self.condition, sizings, self.part)
         digest = hashlib.sha256(self.text.encode()).hexdigest()[:12]
-        self.folder = decks / self.condition.key / (f"write_{digest}" if self.write_only else digest)
+        prefix = {"forced": "", "write": "write_", "retention": "retention_"}[self.part]
+        self.folder = decks / self.condition.key / f"{prefix}{digest}"
         return self
 
     def halves(self, decks):
         middle = len(self.candidates) // 2
-        return [Job(self.condition, self.study, part, self.write_only).prepare(decks)
+        return [Job(self.condition, self.study, part, self.write_only, self.retention).prepare(decks)
                 for part in (self.candidates[:middle], self.candidates[middle:])]
 
 
@@ -361,6 +380,15 @@ def conditions_of(sweep):
         for supply in sweep.study_supplies:
             found.append((simulate.Condition(condition.corner, process, condition.temp, supply), True))
     return found
+
+
+def retention_conditions(sweep):
+    """The conditions of the sweep at which a DRV row runs, each at its corner's own supply."""
+    wanted = []
+    for row in retention_rows(sweep.specification):
+        wanted += sweep.specification.conditions(row)
+    return [condition for condition, study in conditions_of(sweep)
+            if not study and spec.Condition(condition.corner, condition.temp) in wanted]
 
 
 def ngspice_version():
@@ -377,17 +405,18 @@ def ngspice_version():
 class Progress:
     """A bar on a terminal, else a line at every tenth of the work."""
 
-    def __init__(self, total, stream, enabled):
+    def __init__(self, total, stream, enabled, what="decks"):
         self.total = total
         self.stream = stream
         self.enabled = enabled
+        self.what = what
         self.tty = enabled and hasattr(stream, "isatty") and stream.isatty()
         self.shown = -1
 
     def update(self, finished, reruns, cpu):
         if not self.enabled or not self.total:
             return
-        text = f"{finished}/{self.total} decks, {reruns} reruns, {cpu:.0f} CPU s"
+        text = f"{finished}/{self.total} {self.what}, {reruns} reruns, {cpu:.0f} CPU s"
         if self.tty:
             filled = int(30 * finished / self.total)
             self.stream.write(f"\r[{'#' * filled}{'.' * (30 - filled)}] {text}")
@@ -420,8 +449,7 @@ def _submitter(jobs, scheduler):
 
         # the workers have cwd of their own, so they get the folder as an absolute path
         def submit(job):
-            return client.submit(simulate.run_deck, str(job.folder.absolute()), job.text,
-                                 "write" if job.write_only else "forced", pure=False)
+            return client.submit(simulate.run_deck, str(job.folder.absolute()), job.text, job.part, pure=False)
 
         # distributed.wait takes the default client, which need not be the one of the futures
         def first(futures):
@@ -436,7 +464,7 @@ def _submitter(jobs, scheduler):
     pool = ThreadPoolExecutor(max_workers=jobs)
 
     def submit(job):
-        return pool.submit(simulate.run_deck, job.folder, job.text, "write" if job.write_only else "forced")
+        return pool.submit(simulate.run_deck, job.folder, job.text, job.part)
 
     def first(futures):
         return wait(futures, return_when=FIRST_COMPLETED).done
@@ -499,8 +527,9 @@ def execute(jobs, decks, workers, scheduler=None, progress=None):
 def _read(job, result):
     """The deck's figures reader, or the reason why its candidates have none."""
     if result["status"] == "failed":
-        return None, f"ngspice failed on this candidate alone: {result['message']}"
-    reader = simulate.WriteDeck if job.write_only else simulate.Deck
+        run = "the retention run" if job.retention else "ngspice"
+        return None, f"{run} failed on this candidate alone: {result['message']}"
+    reader = {"forced": simulate.Deck, "write": simulate.WriteDeck, "retention": simulate.RetentionDeck}[job.part]
     try:
         return reader(job.folder, job.condition, len(job.candidates)), ""
     except (OSError, ValueError) as error:
@@ -531,6 +560,7 @@ def _lines(finished, areas, sweep_seed):
                     "area_um2": areas[candidate.key], "seed": seed(sweep_seed, candidate),
                     "corner": condition.corner, "temp": condition.temp, "vdd": condition.vdd,
                     "study": "yes" if job.study else "no"}
+            line["condition"] = condition
             figures, failures = {}, {}
             if deck is None:
                 failures = {name: reason for name in simulate.FIGURES if name != "write_margin"}
@@ -543,18 +573,56 @@ def _lines(finished, areas, sweep_seed):
                 found, lost = write_deck.figures(write_index)
                 figures.update(found)
                 failures.update(lost)
-            if failures:
-                grouped = {}
-                for name, text in failures.items():
-                    grouped.setdefault(text, []).append(name)
-                line.update(status="failed", reason="; ".join(f"{', '.join(names)}: {text}"
-                                                             for text, names in grouped.items()))
-            else:
-                line.update(status="ok", reason="")
-            for name in simulate.FIGURES:
+            for name in (*simulate.FIGURES, *simulate.RETENTION_FIGURES):
                 line[name] = figures.get(name, "")
+            line["failures"] = failures
+            _settle(line)
             lines.append(line)
     return lines
+
+
+def _settle(line):
+    """The line's status and reason from the reason of each figure that failed."""
+    if line["failures"]:
+        grouped = {}
+        for name, text in line["failures"].items():
+            grouped.setdefault(text, []).append(name)
+        line.update(status="failed", reason="; ".join(f"{', '.join(names)}: {text}"
+                                                     for text, names in grouped.items()))
+    else:
+        line.update(status="ok", reason="")
+
+
+def _add_retention(lines, finished):
+    """Puts the DRV of each candidate and condition that the retention decks ran, or its reason, into its line."""
+    found = {}
+    for job, result in finished:
+        deck, reason = _read(job, result)
+        for index, candidate in enumerate(job.candidates):
+            if deck is None:
+                found[(job.condition, candidate.key)] = ({}, {name: reason for name in simulate.RETENTION_FIGURES})
+            else:
+                found[(job.condition, candidate.key)] = deck.figures(index)
+    for line in lines:
+        if (line["condition"], line["key"]) not in found:
+            continue
+        figures, failures = found.pop((line["condition"], line["key"]))
+        for name in simulate.RETENTION_FIGURES:
+            line[name] = figures.get(name, "")
+        line["failures"].update(failures)
+        _settle(line)
+    if found:
+        raise SweepError(f"the retention decks ran {len(found)} candidates and conditions that have no line")
+
+
+def worst_drv(lines):
+    """(DRV in volts, where) of the greatest DRV among the lines, or None when no line has one."""
+    values = {f"{line['key']} at {line['corner']}, {line['temp']:g} C": float(line["drv"])
+              for line in lines if line["drv"] != ""}
+    if not values:
+        return None
+    where, value = retention.worst(values)
+    return value, where
 
 
 def _manifest(sweep, root):
@@ -565,8 +633,9 @@ def _manifest(sweep, root):
             "inputs": {name: hashlib.sha256(text.encode()).hexdigest() for name, text in files.items()}}
 
 
-def judge(sweep, lines):
-    """For each candidate key, the nominal rows that it fails or could not be judged on, over the conditions run."""
+def judge(sweep, lines, rows=None):
+    """For each candidate key, the nominal rows (or those given) that it fails or could not be judged on,
+    over the conditions run."""
     verdicts = {}
     by_key = {}
     for line in lines:
@@ -574,7 +643,7 @@ def judge(sweep, lines):
             by_key.setdefault(line["key"], {})[(line["corner"], float(line["temp"]))] = line
     for key, runs in by_key.items():
         missed = []
-        for row in STAGE_ROWS["nominal"]:
+        for row in STAGE_ROWS["nominal"] if rows is None else rows:
             if row not in sweep.specification.rows:
                 continue
             spec_row = sweep.specification.rows[row]
@@ -649,6 +718,24 @@ def run(sweep, root=None, runs="runs", workers=None, scheduler=None, out=None, p
     bar = Progress(len(jobs), sys.stderr, progress)
     finished, reruns, cpu = execute(jobs, decks, workers, scheduler, bar)
     lines = _lines(finished, areas, sweep.seed)
+
+    others = [row for row in STAGE_ROWS["nominal"] if row not in retention_rows(sweep.specification)]
+    verdicts = judge(sweep, lines, others)
+    reached = [candidate for candidate in kept if verdicts.get(candidate.key) == []]
+    drv_conditions = retention_conditions(sweep)
+    drv_jobs = []
+    for condition in drv_conditions:
+        for start in range(0, len(reached), simulate.RETENTION_DECK):
+            part = reached[start:start + simulate.RETENTION_DECK]
+            drv_jobs.append(Job(condition, False, part, retention=True).prepare(decks))
+    print(f"sweep {sweep.name}: DRV of {len(reached)} candidates that meet the other nominal rows, at "
+          f"{len(drv_conditions)} conditions in {len(drv_jobs)} decks of up to {simulate.RETENTION_DECK}",
+          file=out, flush=True)
+    drv_finished, drv_reruns, drv_cpu = [], 0, 0.0
+    if drv_jobs:
+        bar = Progress(len(drv_jobs), sys.stderr, progress, "DRV decks")
+        drv_finished, drv_reruns, drv_cpu = execute(drv_jobs, decks, workers, scheduler, bar)
+    _add_retention(lines, drv_finished)
     order = {key: index for index, key in enumerate(candidate.key for candidate in kept)}
     place = {(condition.corner, condition.temp, condition.vdd): index
              for index, (condition, _) in enumerate(conditions_of(sweep))}
@@ -661,19 +748,32 @@ def run(sweep, root=None, runs="runs", workers=None, scheduler=None, out=None, p
 
     verdicts = judge(sweep, lines)
     failed = sorted({line["key"] for line in lines if line["status"] == "failed"})
+    drv_failed = sorted({line["key"] for line in lines
+                         if any(name in line["failures"] for name in simulate.RETENTION_FIGURES)})
     reused = [result for _, result in finished if result["reused"]]
+    drv_reused = [result for _, result in drv_finished if result["reused"]]
+    worst = worst_drv(lines)
     summary = {
         "candidates": len(sweep.candidates) + len(sweep.refused),
         "refused": len(sweep.refused) + generator,
         "over_area": over,
         "simulated": len(kept),
         "failed": len(failed),
-        "decks": len(jobs) + reruns,
-        "decks_reused": len(reused),
-        "reruns": reruns,
-        "cpu_seconds": cpu,
+        "decks": len(jobs) + reruns + len(drv_jobs) + drv_reruns,
+        "decks_reused": len(reused) + len(drv_reused),
+        "reruns": reruns + drv_reruns,
+        "cpu_seconds": cpu + drv_cpu,
         "wall_seconds": time.monotonic() - started,
         "meet_nominal": sum(1 for missed in verdicts.values() if not missed),
+        "drv_candidates": len(reached),
+        "drv_conditions": len(drv_conditions),
+        "drv_decks": len(drv_jobs) + drv_reruns,
+        "drv_decks_reused": len(drv_reused),
+        "drv_reruns": drv_reruns,
+        "drv_cpu_seconds": drv_cpu,
+        "drv_failed": len(drv_failed),
+        "worst_drv": worst[0] if worst else None,
+        "worst_drv_at": worst[1] if worst else "",
     }
     _report(sweep, summary, folder, out)
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -699,15 +799,25 @@ def _report(sweep, summary, folder, out):
           f"{summary['decks_reused']} finished decks reused", file=out)
     print(f"CPU: {summary['cpu_seconds']:.1f} s in ngspice in the decks run now, wall {summary['wall_seconds']:.1f} s",
           file=out)
+    print(f"DRV: {summary['drv_candidates']} of {summary['simulated']} candidates meet the other nominal rows and "
+          f"were bisected at {summary['drv_conditions']} conditions, in {summary['drv_decks']} of the decks, of which "
+          f"{summary['drv_reruns']} reruns and {summary['drv_decks_reused']} reused, {summary['drv_cpu_seconds']:.1f} "
+          f"CPU s; {summary['drv_failed']} failed at one condition or more", file=out)
+    if summary["worst_drv"] is not None:
+        print(f"worst DRV without mismatch: {summary['worst_drv']:.3f} V, {summary['worst_drv_at']}", file=out)
     for stage in ("area", "nominal", "mismatch", "drv"):
-        rows = [row for row in binding_rows(sweep.specification) if stage_of(row) == stage]
+        rows = [row for row in binding_rows(sweep.specification) if stage in stages_of(row)]
         if not rows:
             continue
+        samples = stage in ("mismatch", "drv")
+        named = [f"{row} over {sweep.specification.rows[row]['samples']} samples"
+                 if samples and sweep.specification.rows[row].get("samples") else
+                 f"{row} without mismatch" if sweep.specification.rows[row].get("samples") else row for row in rows]
         ran = stage == "area" or stage in sweep.stages
         state = "screened" if ran else "not screened, the stage is not built yet"
-        print(f"stage {stage}: {', '.join(rows)} {state}", file=out)
+        print(f"stage {stage}: {', '.join(named)} {state}", file=out)
     for row in binding_rows(sweep.specification):
-        if stage_of(row) is None:
+        if not stages_of(row):
             print(f"row {row}: judged by sign-off only, {SIGNOFF_ONLY.get(row, 'no stage of the sweep has it')}",
                   file=out)
     print(f"{summary['meet_nominal']} of {summary['simulated']} candidates meet every nominal row at the "

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coasize import simulate
+from coasize import retention, simulate
 from coasize.measure.wrdata import VectorFileError
 from coasize.sizing import Sizing
 
@@ -216,3 +216,140 @@ def test_cell_that_never_flips_fails(tmp_path):
     write_sweeps(tmp_path, coarse_flip=-1.0, window_flip=-1.0)
     figures, failures = simulate.WriteDeck(tmp_path, CONDITION, 1).figures(0)
     assert "never flips" in failures["write_margin"]
+
+
+def retention_deck(count=3):
+    return simulate.retention_deck_text(simulate.Condition("ss", "ss", -40.0, 1.8), sizings(count))
+
+
+def test_retention_deck_gives_each_cell_a_supply_of_its_own():
+    lines = retention_deck(3).splitlines()
+    assert [line for line in lines if line.startswith("vsupply")] == [
+        f"vsupply{index} supply{index} 0 0.6" for index in range(3)]
+    assert [line for line in lines if line.startswith("x")] == [
+        f"x{index} supply{index} supply{index} wl supply{index} 0 supply{index} 0 {simulate.subcircuit(sizing)}"
+        for index, sizing in enumerate(sizings(3))]
+    assert [line for line in lines if line.startswith("bforce")] == [
+        f"bforce{index} force{index} 0 v=v(fraction)*v(supply{index})" for index in range(3)]
+
+
+def test_retention_deck_has_one_fraction_source_and_the_wordline_at_0():
+    lines = retention_deck(3).splitlines()
+    assert [line for line in lines if line.startswith("v") and not line.startswith("vsupply")] == [
+        "vwordline wl 0 0", "vfraction fraction 0 0"]
+
+
+def test_retention_deck_forces_q_and_idles_qb():
+    lines = retention_deck(2).splitlines()
+    assert [line for line in lines if line.startswith("rq")] == [
+        "rq0 force0 x0.q 0.001", "rqb0 force0 x0.qb 1e+18", "rq1 force1 x1.q 0.001", "rqb1 force1 x1.qb 1e+18"]
+
+
+def test_retention_deck_options_and_models():
+    text = retention_deck(1)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith(".option")] == [".option gmin=1e-18 abstol=1e-18"]
+    assert "reltol" not in text and "itl" not in text
+    models = simulate.models("ss")
+    start = lines.index(models[0])
+    assert lines[start:start + len(models)] == models
+    assert ".temp -40" in lines
+    assert "set num_threads=1" in lines
+    assert text.count(".subckt ") == 1
+
+
+def test_retention_deck_names_the_bisection_it_was_run_for():
+    assert "* bisected from 50 mV to 600 mV in steps down to 1 mV, 401 points from -0.05 to 1.05 of the supply" \
+        in retention_deck(1)
+
+
+def test_retention_cells_name_the_deck_sources():
+    text = retention_deck(2)
+    for index, cell in enumerate(simulate.retention_cells(2)):
+        assert (cell.supply, cell.forcing_q, cell.forcing_qb, cell.q, cell.qb) == (
+            f"vsupply{index}", f"rq{index}", f"rqb{index}", f"v(x{index}.q)", f"v(x{index}.qb)")
+        for name in (cell.supply, cell.forcing_q, cell.forcing_qb):
+            assert f"\n{name} " in text
+
+
+@pytest.mark.parametrize("count, message", [(0, "1 to 64 candidates, not 0"), (65, "1 to 64 candidates, not 65")])
+def test_retention_deck_refuses_a_count(count, message):
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.retention_deck_text(CONDITION, sizings(count))
+
+
+def test_retention_deck_refuses_a_repeated_sizing():
+    with pytest.raises(simulate.SimulationError, match="same sizing twice"):
+        simulate.retention_deck_text(CONDITION, [DENSE6T, DENSE6T])
+
+
+def bisected_folder(folder, rows, steps):
+    """A finished retention deck's table and steps files, written as run_retention writes them."""
+    folder.mkdir(exist_ok=True)
+    (folder / simulate.BISECTIONS).write_text("\n".join(["cell,drv,reason", *rows]) + "\n")
+    for index, cell_steps in enumerate(steps):
+        retention.write_steps(folder / simulate.steps_file(index), cell_steps)
+    return folder
+
+
+def held_steps(drv_mv):
+    """The steps of a bisection that ended at drv_mv: closed 1 mV below, open at it and at 600 mV."""
+    return [retention.Step(0.05, 1), retention.Step((drv_mv - 1) / 1000, 1),
+            retention.Step(drv_mv / 1000, 3, (1e-4, 2e-4)), retention.Step(0.6, 3, (0.2, 0.2))]
+
+
+def test_retention_deck_gives_each_drv_from_its_steps(tmp_path):
+    folder = bisected_folder(tmp_path / "deck", ["0,0.084,", "1,0.392,"], [held_steps(84), held_steps(392)])
+    deck = simulate.RetentionDeck(folder, CONDITION, 2)
+    assert deck.figures(0) == ({"drv": pytest.approx(0.084)}, {})
+    assert deck.figures(1) == ({"drv": pytest.approx(0.392)}, {})
+
+
+def test_retention_deck_cell_whose_bisection_failed_fails_alone(tmp_path):
+    folder = bisected_folder(tmp_path / "deck", ['0,,"the cell has lost its state at 600 mV, the upper end"',
+                                                 "1,0.084,"], [[retention.Step(0.6, 1)], held_steps(84)])
+    deck = simulate.RetentionDeck(folder, CONDITION, 2)
+    assert deck.figures(0) == ({}, {"drv": "the cell has lost its state at 600 mV, the upper end"})
+    assert deck.figures(1) == ({"drv": pytest.approx(0.084)}, {})
+
+
+def test_retention_deck_with_a_missing_steps_file_fails_that_cell(tmp_path):
+    folder = bisected_folder(tmp_path / "deck", ["0,0.084,", "1,0.085,"], [held_steps(84), held_steps(85)])
+    (folder / simulate.steps_file(0)).unlink()
+    deck = simulate.RetentionDeck(folder, CONDITION, 2)
+    figures, failures = deck.figures(0)
+    assert figures == {} and "steps0.csv: file not found" in failures["drv"]
+    assert deck.figures(1) == ({"drv": pytest.approx(0.085)}, {})
+
+
+def test_retention_deck_whose_steps_give_another_drv_fails_that_cell(tmp_path):
+    folder = bisected_folder(tmp_path / "deck", ["0,0.085,"], [held_steps(84)])
+    assert simulate.RetentionDeck(folder, CONDITION, 1).figures(0) == (
+        {}, {"drv": "the steps give a DRV of 0.084 V, the bisection 0.085 V"})
+
+
+def test_retention_deck_with_a_garbled_steps_file_fails_that_cell(tmp_path):
+    folder = bisected_folder(tmp_path / "deck", ["0,0.084,"], [held_steps(84)])
+    path = folder / simulate.steps_file(0)
+    path.write_text(path.read_text().replace("0.0840,3", "0.0840,x"))
+    figures, failures = simulate.RetentionDeck(folder, CONDITION, 1).figures(0)
+    assert figures == {} and "not a number" in failures["drv"]
+
+
+@pytest.mark.parametrize("rows, message", [
+    (None, "drv.csv: file not found"),
+    (["cell,drv"], "the header is"),
+    (["cell,drv,reason", "0,0.084,"], "1 cells where the deck holds 2"),
+    (["cell,drv,reason", "0,0.084,", "2,0.085,"], "is not the line of cell 1"),
+    (["cell,drv,reason", "0,0.084,", "1,,"], "either a DRV or a reason"),
+    (["cell,drv,reason", "0,0.084,", "1,0.085,lost"], "either a DRV or a reason"),
+    (["cell,drv,reason", "0,0.084,", "1,0.o85,"], "not a number in '0.o85'"),
+])
+def test_retention_deck_refuses_a_missing_or_garbled_table(tmp_path, rows, message):
+    folder = bisected_folder(tmp_path / "deck", [], [held_steps(84), held_steps(85)])
+    if rows is None:
+        (folder / simulate.BISECTIONS).unlink()
+    else:
+        (folder / simulate.BISECTIONS).write_text("\n".join(rows) + "\n")
+    with pytest.raises(retention.RetentionError, match=message):
+        simulate.RetentionDeck(folder, CONDITION, 2)

@@ -175,3 +175,40 @@ def test_probed_write_margin_meets_the_bench(tmp_path, deck):
     assert not failures, failures
     theirs = bench_figures(sizings[0], tmp_path, ("write",), "sf", -40)
     compare(figures, theirs, {"write_margin": CUT_VOLTS["write_margin"]}, {}, "probed cell at sf and -40 C")
+
+
+def single_drv(sizing, condition, folder):
+    """The DRV of one sizing in a retention deck of its own, or the reason why it has none."""
+    result = sweep.simulate.run_deck(folder, sweep.simulate.retention_deck_text(condition, [sizing]), "retention")
+    assert result["status"] == "done", result["message"]
+    figures, failures = sweep.simulate.RetentionDeck(folder, condition, 1).figures(0)
+    return figures.get("drv"), failures.get("drv", "")
+
+
+def test_drv_of_the_shared_decks_meets_one_candidate_decks(ci_lines, tmp_path):
+    found = sweep.read(ROOT / "sweeps" / "ci.toml", root=ROOT)
+    conditions = sweep.retention_conditions(found)
+    assert len(conditions) == 3
+    runs = [(condition, ci_sizing(ci_lines, index)) for condition in conditions for index in range(3)]
+    alone = list(spicerun.POOL.map(
+        lambda item: single_drv(item[1], item[0], tmp_path / f"{item[0].key}_{sweep.simulate.subcircuit(item[1])}"),
+        runs))
+    wrong = []
+    for (condition, sizing), (drv, reason) in zip(runs, alone):
+        key = sweep.simulate.subcircuit(sizing)
+        line = line_of(ci_lines, key, condition.corner, condition.temp)
+        shared = (float(line["drv"]) if line["drv"] else None,
+                  line["reason"].removeprefix("drv: ") if line["status"] == "failed" else "")
+        if shared != (drv, reason):
+            wrong.append(f"{key} at {condition.corner} and {condition.temp:g} C: {shared} shared, "
+                         f"{(drv, reason)} alone")
+    assert not wrong, "; ".join(wrong)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: retention.LOWEST is 50 mV, and this lvt pull-down cell at ss "
+                                       "and -40 C still holds at 50 mV (smaller lobe 1.45 mV) and has lost its state "
+                                       "at 40 mV, so its DRV lies under the bisection's range, which fails the figure")
+def test_lvt_pulldown_at_ss_and_cold_has_a_drv(ci_lines):
+    line = line_of(ci_lines, "cell_420_560_785_150_lvt_svt", "ss", -40.0)
+    assert line["status"] == "ok", line["reason"]
+    assert 0.04 < float(line["drv"]) <= 0.05

@@ -50,7 +50,8 @@ def test_cluster_gives_the_figures_of_the_local_pool(client, tmp_path, monkeypat
     cluster = sweep.run(found, root=ROOT, runs="cluster", scheduler=client, out=io.StringIO(), progress=False)
 
     assert client.status == "running"
-    assert local["decks"] == cluster["decks"] == 2
+    assert local["decks"] == cluster["decks"] == 3
+    assert local["drv_decks"] == cluster["drv_decks"] == 1
     assert local["failed"] == cluster["failed"] == 0
     assert cluster["decks_reused"] == 0
     local_rows = rows(tmp_path / "local" / "dask" / "candidates.csv")
@@ -58,10 +59,11 @@ def test_cluster_gives_the_figures_of_the_local_pool(client, tmp_path, monkeypat
     assert len(local_rows) == len(cluster_rows) == 2
     for local_row, cluster_row in zip(local_rows, cluster_rows):
         assert local_row["status"] == cluster_row["status"] == "ok"
-        for name in ("pullup_width", "access_width", "pulldown_width", "corner", "temp", "vdd", *simulate.FIGURES):
+        for name in ("pullup_width", "access_width", "pulldown_width", "corner", "temp", "vdd", *simulate.FIGURES,
+                     *simulate.RETENTION_FIGURES):
             assert local_row[name] == cluster_row[name], name
     assert decks(tmp_path / "local" / "dask") == decks(tmp_path / "cluster" / "dask")
-    assert len(decks(tmp_path / "cluster" / "dask")) == 2
+    assert len(decks(tmp_path / "cluster" / "dask")) == 3
 
 
 def test_exception_on_a_worker_fails_the_run(client, tmp_path):

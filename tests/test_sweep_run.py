@@ -72,7 +72,7 @@ def done_decks(folder):
 def assert_figures(line):
     assert line["status"] == "ok", line["reason"]
     assert line["reason"] == ""
-    for name in simulate.FIGURES:
+    for name in (*simulate.FIGURES, *simulate.RETENTION_FIGURES):
         assert math.isfinite(float(line[name])), name
 
 
@@ -133,7 +133,7 @@ def test_candidate_with_a_missing_model_fails_alone(tmp_path, monkeypatch):
             assert line["status"] == "failed"
             assert "ngspice failed on this candidate alone" in line["reason"]
             assert NOKIT in line["reason"]
-            assert all(line[name] == "" for name in simulate.FIGURES)
+            assert all(line[name] == "" for name in (*simulate.FIGURES, *simulate.RETENTION_FIGURES))
         else:
             assert_figures(line)
 
@@ -198,7 +198,7 @@ def test_added_candidate_leaves_the_others_unchanged(ratios, pulldown, tmp_path,
     for key, line in before.items():
         assert line["status"] == after[key]["status"] == "ok"
         assert line["seed"] == after[key]["seed"]
-        moved = {name: (line[name], after[key][name]) for name in simulate.FIGURES
+        moved = {name: (line[name], after[key][name]) for name in (*simulate.FIGURES, *simulate.RETENTION_FIGURES)
                  if not close(line[name], after[key][name])}
         assert moved == {}
 
@@ -219,7 +219,7 @@ def test_rerun_reuses_finished_decks(tmp_path):
     folder = tmp_path / "runs" / "unit"
     csv_text = (folder / "candidates.csv").read_bytes()
     decks = done_decks(folder)
-    expected = 2 + math.ceil(3 / simulate.WRITE_DECK)
+    expected = 2 + math.ceil(3 / simulate.WRITE_DECK) + math.ceil(3 / simulate.RETENTION_DECK)
     assert first["decks_reused"] == 0
     assert len(decks) == first["decks"] == expected
 
@@ -261,7 +261,8 @@ def test_interrupted_run_keeps_finished_decks_and_goes_on_from_them(tmp_path, mo
     folder = tmp_path / "runs" / "unit"
     assert not (folder / "candidates.csv").exists()
     kept = done_decks(folder)
-    assert 1 <= len(kept) < whole["decks"] == 3 + math.ceil(3 / simulate.WRITE_DECK)
+    assert 1 <= len(kept) < whole["decks"] == 3 + math.ceil(3 / simulate.WRITE_DECK) + math.ceil(
+        3 / simulate.RETENTION_DECK)
 
     again = run(found, tmp_path / "runs")
     assert again["decks_reused"] == len(kept)
@@ -272,12 +273,14 @@ def test_reused_deck_with_a_short_output_file_fails_its_candidates(tmp_path):
     found = write_sweep(tmp_path, ratios=(1.6, 2.0))
     run(found, tmp_path / "runs")
     folder = tmp_path / "runs" / "unit"
-    (forced,) = [deck for deck in done_decks(folder) if not deck.name.startswith("write_")]
+    (forced,) = [deck for deck in done_decks(folder) if not deck.name.startswith(("write_", "retention_"))]
     path = forced / "read_q.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
 
     summary = run(found, tmp_path / "runs")
+    # neither candidate meets the read SNM row now, so no retention deck runs
     assert summary["decks_reused"] == summary["decks"] == 2
+    assert summary["drv_decks"] == 0
     assert summary["failed"] == 2
     for line in lines_of(folder / "candidates.csv"):
         assert line["status"] == "failed"

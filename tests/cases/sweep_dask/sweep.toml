@@ -1,4 +1,4 @@
-# two candidates of sweeps/ci.toml at one condition, in one forced deck and one write deck
+# two candidates of sweeps/ci.toml at one condition, in one forced deck, one write deck and one retention deck
 name = "dask"
 seed = 1
 area_limit_um2 = 8
