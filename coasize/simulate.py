@@ -70,8 +70,8 @@ WRITE_DECK = 4
 # Every cell of a retention deck is solved at every step of every other cell's bisection, and a
 # step at which one cell falls back to gmin stepping takes all cells with it, so at ss and -40 C
 # a deck of 16 candidates of the default sweep cost 46 CPU seconds against 9.5 for the same cells
-# in decks of one. At 125 C larger decks cost less. Decks of four cost 0.78 of decks of one over
-# the default sweep's DRV stage (README, Cost).
+# in decks of one. At 125 C larger decks cost less. Over the default sweep's DRV stage, decks of
+# four cost about three quarters of decks of one (README, Cost).
 RETENTION_DECK = 4
 
 FILES = ("read_q.txt", "read_qb.txt", "hold_qb.txt", "hold_q.txt", "leakage.txt", "read_current.txt",

@@ -97,11 +97,11 @@ A sweep file names the specification, the axes of the candidates and the area li
 
 WPG = WPU / PR and WPD = CR x WPG are each rounded to the nearest point of the 5 nm grid, a value halfway between two points going to the upper one, and WPD is taken from the rounded WPG. A candidate with a width off the grid or under its device's least width (0.42 um for pfet_01v8, nfet_01v8 and nfet_01v8_lvt, whose smallest model bin starts there) is refused with its reason, never clipped. A missing or garbled sweep file or specification file, an unknown key or a stage that is not built stops the sweep with exit code 2 and a message naming the key or the file, before any simulation.
 
-Each candidate is drawn by the layout generator in memory, and the bounding box of its bitcell is its area. Candidates over the area limit, and those that the generator refuses, are dropped before any simulation and listed with the reason in runs/NAME/dropped.csv. The sweep runs at every corner and temperature at which a row without samples measures one of its figures, which for the dense6t specification are the five corners at -40, 27 and 125 C.
+Each candidate is drawn by the layout generator in memory, and the bounding box of its bitcell is its area. Candidates over the area limit, and those that the generator refuses, are dropped before any simulation and listed with the reason in runs/NAME/dropped.csv. The sweep runs at every corner and temperature at which a row without samples measures one of its figures or the drv row runs, which for the dense6t specification are the five corners at -40, 27 and 125 C.
 
 ### Decks
 
-For each condition the sweep writes two kinds of deck, forced decks of up to deck_size candidates and write decks of four, each candidate one instance of a subcircuit named from its sizing (cell_420_560_1120_150_svt_svt is dense6t) whose devices carry the drain and source areas and perimeters of the drawn layout. The models are the corner's files included directly, as signoff loads them, once per deck. Like the benches, a deck drives its instances through the analyses in turn with `alter`, with the benches' forcing ranges, forcing resistors and options.
+For each condition the sweep writes two kinds of deck, forced decks of up to deck_size candidates and write decks of four, and after them retention decks of four (see DRV), each candidate one instance of a subcircuit named from its sizing (cell_420_560_1120_150_svt_svt is dense6t) whose devices carry the drain and source areas and perimeters of the drawn layout. The models are the corner's files included directly, as signoff loads them, once per deck. Like the benches, a deck drives its instances through the analyses in turn with `alter`, with the benches' forcing ranges, forcing resistors and options.
 
 | Deck | Analysis | Figures | Points, sweep | Bench |
 |---|---|---|---|---|
@@ -109,6 +109,7 @@ For each condition the sweep writes two kinds of deck, forced decks of up to dec
 | forced | hold bias, qb forced, then q forced | hold_snm | 221 | butterfly.sp, 1101 |
 | forced | operating points with the currents bench's gmin and abstol | leakage, read_current, pullup_current | 1 each | currents.sp |
 | write, four candidates | write sweep of BL from VDD to 0 V, one candidate at a time, then a window of 60 mV from the last point before the flip | write_margin | 184 on steps of 10 mV, and 64 on steps of 1 mV | write.sp, 1804, steps of 1 mV |
+| retention, four candidates | hold butterflies, each cell at a supply of its own, bisected by coasize.retention | drv | 401 a sweep, about 12 pairs of sweeps | retention.sp through coasize.retention, the same |
 
 The figures come from the functions of coasize/measure that the benches' posts use. tests/test_sweep_ci.py holds the forced sweeps' coarser steps against the benches' fine sweeps for the three candidates of sweeps/ci.toml at sf and 125 C, read and hold SNM within 0.5 mV, the N-curve's voltages within 1 mV and its currents within 0.2%. It holds the write margins within 0.5 mV of the bench for the same three and for three write decks at sf and -40 C that the default sweep found hard, one of them a listed miss (below). Over the 1500 lines at 1.8 V of the default sweep, the write margins from the window equalled those of full 1 mV sweeps run in decks of two, one cell at a time, in 1499 lines. In the last, the full sweep flipped and came back, and the window measured 0.937 V, which the bench gives too. The forced decks run with reltol = 1e-6, since with ngspice's 1e-3 a cell's read SNM moved in its sixth digit when other cells joined its deck, and the operating points with the bench's 1e-3.
 
@@ -121,6 +122,31 @@ Both the write sweeps and benches/dense6t/write.sp start three steps above their
 Each candidate's seed comes from the sweep's seed and its sizing alone (a hash of both), never from its place in a deck, and stands in candidates.csv. The nominal stage draws no mismatch, so its decks use no seed. Each deck runs in its own folder under runs/NAME/decks with `set num_threads=1`, and a pool of workers runs the decks, one for each core unless `-j` says otherwise. `--scheduler ADDRESS` runs the same decks on a dask.distributed cluster instead, which needs the cluster extra, workers that see the run folder at the same path and have ngspice, and a scheduler that someone else started, since coasize starts no server of its own. After Ctrl-C the decks already running on the workers run to their end and are reused by the next run.
 
 A deck that ngspice cannot finish (an error line, an exit code, a missing output) is split in halves and run again until the candidate that fails alone is found, so that only that candidate is marked failed, with ngspice's message. A figure that the measure functions refuse (a butterfly that does not cross three times, a cell that flips back) marks that candidate failed at that condition with the reason, and an output that cannot be read marks every candidate of its deck failed. A failed figure is left empty, never zero. A finished deck leaves done.txt last, and a rerun with the same inputs reuses every deck whose text and done.txt are in place, so after Ctrl-C the same command goes on from the finished decks. runs/NAME/manifest.json holds the hashes of the input files and the versions of ngspice and the kit, and a change of ngspice or kit clears the decks.
+
+### DRV
+
+The nominal stage measures the DRV without mismatch of every candidate that meets the other nominal rows (read_snm, write_margin and read_current at the conditions run), at each condition of the drv row among the sweep's conditions. The bisection sets the supply itself, so the study supplies add no DRV run. For the dense6t specification the conditions are ss, ff, sf and fs at -40 and 125 C.
+
+A retention deck holds up to four candidates, each on a supply source of its own that also holds its bitlines and n-well, with the wordline at 0 V. One source vfraction forces every cell, each cell's forcing node at v(fraction) times its own supply. The forcing resistors (1 mOhm, and 1e18 Ohm on the idle node), the options (gmin and abstol at 1e-18, ngspice's reltol) and the bisection are those of coasize.retention, which signoff's retention bench runs, and the models are the corner's files included directly, as in the other decks. coasize.retention drives the deck in ngspice's pipe mode and bisects its cells side by side, each step one pair of forced sweeps with every cell at its own supply.
+
+Each cell's steps go to stepsN.csv in the deck's folder, and drv.csv holds each cell's DRV or the reason why its bisection failed, both before done.txt. The DRV in candidates.csv is recomputed from the steps file, so a rerun reads it back, and a missing or garbled steps file, or one that gives another DRV than the bisection, fails the figure. A cell that still holds at 50 mV or has lost its state at 600 mV fails its own figure alone. A step at which a cell's butterfly crosses neither once nor three times stops the bisection of the whole deck, which is then split in halves like any failed deck until the cell fails alone.
+
+Every cell of a deck is solved at every step of the others, and a step at which one cell falls back to gmin stepping takes the whole deck with it. At ss and -40 C a deck of 16 candidates of the default sweep cost 46 CPU seconds against 9.5 for the same cells in decks of one, while at 125 C the larger decks cost less. Over the default sweep's DRV stage, decks of four cost about three quarters of decks of one (see Cost).
+
+| Check | Run | Result |
+|---|---|---|
+| dense6t in the sweep against `signoff sim signoff/dense6t.toml retention --schematic --samples 0 --at temp=-40,125`, within 2 mV | tests/test_sweep_drv.py at 92e0694 | equal at all 8 conditions (below) |
+| the CI sweep's decks of three against decks of one, to the mV | tests/test_sweep_ci.py at 92e0694 | equal at its 3 conditions |
+| the 543 cells of the default sweep that finished in its retention decks, against decks of one | the earlier run of Cost | 538 equal, 5 apart by 1 mV |
+
+| dense6t DRV, V | -40 C | 125 C |
+|---|---|---|
+| ss | 0.084 | 0.210 |
+| ff | 0.116 | 0.252 |
+| sf (fast NMOS, slow PMOS) | 0.128 | 0.081 |
+| fs (slow NMOS, fast PMOS) | 0.300 | 0.392 |
+
+The bisection's lower end of 50 mV is too high for cells with an lvt pull-down at ss and -40 C. Two such cells held at 50 mV, and a scan on 1 mV steps put their DRV at 42 mV and 44 mV, the same with gmin, abstol and the idle resistance lowered tenfold. coasize.retention refuses a cell that holds at its lower end, so the sweep fails the figure of every such candidate, which then does not meet every nominal row. tests/test_sweep_ci.py lists it as a miss.
 
 ### Output
 
@@ -141,15 +167,16 @@ runs/NAME/candidates.csv has one line for each candidate and condition.
 | static_voltage_noise_margin, write_trip_voltage | V, from the read N-curve |
 | read_current, pullup_current | uA |
 | leakage | standby leakage, pA |
+| drv | DRV without mismatch, V, at the drv row's conditions for the candidates that meet the other nominal rows, and empty elsewhere |
 
-The columns carry the benches' names, so the leakage column is the bench's `leakage` that the row standby_leakage judges. The sweep does not measure the stretch row write_noise_margin. The summary prints the counts of candidates drawn, refused, over the area limit, simulated and failed, the decks with their reruns and reuses, the CPU seconds of ngspice in the decks run, each binding row of the specification with the stage that screens it, and how many candidates meet every nominal row at the conditions run. Long runs show a progress bar on a terminal and a line at every tenth otherwise.
+The columns carry the benches' names, so the leakage column is the bench's `leakage` that the row standby_leakage judges. The sweep does not measure the stretch row write_noise_margin. The summary prints the counts of candidates drawn, refused, over the area limit, simulated and failed, the decks with their reruns and reuses, the CPU seconds of ngspice in the decks run, the same for the retention decks with the candidates that reached them and the count that failed the DRV, the worst DRV, each binding row of the specification with the stage that screens it, and how many candidates meet every nominal row at the conditions run. Long runs show a progress bar on a terminal and a line at every tenth otherwise.
 
 | Binding row | Screened by |
 |---|---|
 | cell_area | the area limit and the drawn area |
 | read_snm, write_margin, read_current | the nominal stage |
+| drv | the nominal stage without mismatch, and the DRV stage over its 40 samples, not built yet |
 | read_snm_mismatch, read_snm_3sigma, write_margin_mismatch, read_current_mismatch | the mismatch stage, not built yet |
-| drv | the DRV stage, not built yet |
 | pattern | sign-off alone, on the tile |
 
 ### Cost
@@ -160,6 +187,15 @@ The columns carry the benches' names, so the leakage column is the bench's `leak
 |---|---|---|
 | read_snm | all 676, 73 of them at 1.8 V | the read butterfly curves cross 5, 7 or 9 times. The bench's 1101-point sweep gives the same for the one such cell run through it (0.42/0.465/0.56, svt, at sf and -40 C), whose curves cross at the symmetric point and at two more between it and the stored states. |
 | leakage | 48 of them, all at sf, -40 C and 1.2 V | the operating point lands on the metastable point, which the sweep refuses rather than report its current |
+
+`coasize sweep sweeps/default.toml -j 3` at commit 92e0694, on 3 of this machine's 8 cores while other work ran, took 518.7 s of wall time and 1471.4 CPU seconds of ngspice in 1582 decks. Its DRV stage took 269.9 CPU seconds (0.50 s a candidate and condition) and about 100 s of wall time, read from the deck files' times, in 140 retention decks, 4 of them reruns in halves, for the 68 candidates that met the other nominal rows at 8 conditions. An earlier run of the same retention decks, with the same DRVs, took 293.7 CPU seconds, and its 543 cells that finished there took 378.0 CPU seconds when run again one to a deck. 502 of the 544 lines have a DRV, the worst 0.427 V (cell_500_555_775_150_svt_svt at fs, slow NMOS and fast PMOS, and 125 C), under the limit of 0.45 V. With the DRV, 26 of the 100 candidates meet every nominal row.
+
+| DRV failed | Lines | Reason |
+|---|---|---|
+| every candidate with an lvt pull-down, at ss and -40 C | 41 | the cell still holds at 50 mV, the bisection's lower end (see DRV) |
+| cell_420_465_835_150_svt_lvt at sf and -40 C | 1 | the hold butterfly at 0.169 V crosses 5 times, in a deck of its own too |
+
+sweeps/ci.toml's 3 candidates cost 5.3 CPU seconds in 3 retention decks, and 8.4 CPU seconds with the nominal decks.
 
 `python scripts/benchmark_sweep.py` runs the first 32 candidates of the default sweep at its 15 conditions three ways and compares their figures within the CI sweep's tolerances. scripts/benchmark_sweep.txt holds its output at commit bca279c, with 7 runs at a time on this machine, where all three forms gave the same figures and no run failed.
 
