@@ -12,8 +12,11 @@ import numpy as np
 from coasize import simulate
 from coasize.measure import butterfly, wrdata
 
-# end checks and resolution of the bisection, in mV
-LOWEST = 50
+# End checks and resolution of the bisection, in mV. Two inverters hold no state below 2 ln 2 kT/q,
+# 28 mV at -40 C, so a cell that holds at the lower end points at the solver's floor. An end at
+# 50 mV refused cells with an lvt pull-down at ss and -40 C, whose 1 mV scans gave DRVs of 42 mV
+# and 44 mV, unmoved under the tenfold settings.
+LOWEST = 20
 HIGHEST = 600
 RESOLUTION = 1
 
@@ -86,6 +89,11 @@ class Bisection:
             return self.ends[0]
         return (self.low + self.high) // 2
 
+    def fail(self, message):
+        """Ends the bisection with an error, as for a step that could not be decided."""
+        self.error = message
+        self.ends = []
+
     def tell(self, supply, holds):
         if supply != self.next():
             raise RetentionError(f"told about {supply} mV while {self.next()} mV was asked for")
@@ -93,8 +101,8 @@ class Bisection:
         if self.ends:
             self.ends.pop(0)
             if supply == self.low and holds:
-                self.error = (f"the cell still holds at {supply} mV, the lower end, which no real cell does; "
-                              "it points at the solver's floor")
+                self.error = (f"the cell still holds at {supply} mV, the lower end, below which no pair of "
+                              "inverters holds; it points at the solver's floor")
                 self.ends = []
             elif supply == self.high and not holds:
                 self.error = f"the cell has lost its state at {supply} mV, the upper end"
@@ -269,15 +277,20 @@ class Session:
 
     def __enter__(self):
         self.folder = Path(self.folder)
+        program = simulate._ngspice()
         self.stream = open(self.folder / self.log, "w")
-        self.process = subprocess.Popen([simulate._ngspice(), "-p", self.deck], cwd=self.folder,
+        self.process = subprocess.Popen([program, "-p", self.deck], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1, start_new_session=True)
         with simulate.RUNNING_LOCK:
             simulate.RUNNING.add(self.process.pid)
             if simulate.STOPPING.is_set():
                 os.killpg(self.process.pid, signal.SIGKILL)
-        self.command([])
+        try:
+            self.command([])
+        except BaseException:
+            self.__exit__(None, None, None)
+            raise
         return self
 
     def __exit__(self, kind, value, traceback):
@@ -341,7 +354,8 @@ def step_commands(cells, supplies, idle=IDLE):
 
 
 def run_step(session, cells, supplies, idle=IDLE):
-    """The hold butterfly of each cell at its supply in volts."""
+    """The hold butterfly of each cell at its supply in volts, or the RetentionError of a butterfly that
+    cannot be decided. A sweep that ngspice or its files fail raises for the whole deck."""
     for name in ("hold_q.txt", "hold_qb.txt"):
         (session.folder / name).unlink(missing_ok=True)
     session.command(step_commands(cells, supplies, idle))
@@ -351,12 +365,15 @@ def run_step(session, cells, supplies, idle=IDLE):
         forced_qb = wrdata.read(session.folder / "hold_qb.txt", names, least_rows=POINTS)
     except wrdata.VectorFileError as error:
         raise RetentionError(str(error)) from None
+    if len(forced_q[cells[0].q]) != POINTS or len(forced_qb[cells[0].q]) != POINTS:
+        raise RetentionError(f"a hold sweep wrote {len(forced_q[cells[0].q])} and {len(forced_qb[cells[0].q])} "
+                             f"rows, not {POINTS}")
     steps = []
     for cell, supply in zip(cells, supplies):
-        if len(forced_q[cell.q]) != POINTS or len(forced_qb[cell.q]) != POINTS:
-            raise RetentionError(f"a hold sweep wrote {len(forced_q[cell.q])} and {len(forced_qb[cell.q])} "
-                                 f"rows, not {POINTS}")
-        steps.append(step_of(supply, forced_q[cell.q], forced_q[cell.qb], forced_qb[cell.qb], forced_qb[cell.q]))
+        try:
+            steps.append(step_of(supply, forced_q[cell.q], forced_q[cell.qb], forced_qb[cell.qb], forced_qb[cell.q]))
+        except RetentionError as error:
+            steps.append(error)
     return steps
 
 
@@ -374,6 +391,9 @@ def measure(session, cells, idle=IDLE, report=None):
             supplies[index] = supply / 1000
         found = run_step(session, cells, supplies, idle)
         for index, supply in asked:
+            if isinstance(found[index], RetentionError):
+                searches[index].fail(str(found[index]))
+                continue
             steps[index].append(found[index])
             searches[index].tell(supply, found[index].holds)
             if report:
@@ -388,10 +408,13 @@ def measure(session, cells, idle=IDLE, report=None):
 
 
 def scan(session, cells, supplies, idle=IDLE):
-    """The hold butterflies of every cell at each supply in volts, as for the datasheet's lobe curve."""
+    """The hold butterflies of every cell at each supply in volts, as for the datasheet's lobe curve.
+    A butterfly that cannot be decided raises."""
     found = [[] for _ in cells]
     for supply in supplies:
         for index, step in enumerate(run_step(session, cells, [supply] * len(cells), idle)):
+            if isinstance(step, RetentionError):
+                raise step
             found[index].append(step)
     return found
 

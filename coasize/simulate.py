@@ -6,7 +6,6 @@ import shutil
 import signal
 import subprocess
 import threading
-from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -581,31 +580,13 @@ def run_deck(folder, text, part="forced"):
     return {"status": "done", "message": "", "cpu": cpu, "reused": False}
 
 
-@contextmanager
-def _piped(session):
-    """A retention session that stops its ngspice even when the first command fails."""
-    try:
-        session.__enter__()
-    except BaseException:
-        # retention.Session.__enter__ leaves ngspice running when its first command raises
-        if session.process is not None:
-            session.__exit__(None, None, None)
-        elif getattr(session, "stream", None) is not None:
-            session.stream.close()
-        raise
-    try:
-        yield session
-    finally:
-        session.__exit__(None, None, None)
-
-
 def run_retention(folder, text):
     """Bisects every cell of a retention deck side by side, or reuses the finished run, and returns what happened.
 
     Each cell's steps go to steps_file(index), and its DRV or the reason why its bisection failed
-    to BISECTIONS, both before done.txt. A cell whose bisection fails marks only itself. A deck
-    that ngspice cannot finish, or a step whose butterfly crosses neither once nor three times,
-    fails the whole deck, which the sweep splits in halves.
+    to BISECTIONS, both before done.txt. A cell whose bisection fails, or whose butterfly crosses
+    neither once nor three times, marks only itself. A deck that ngspice cannot finish fails
+    whole, and the sweep splits it in halves.
     """
     folder = Path(folder)
     deck = folder / "run.sp"
@@ -623,7 +604,7 @@ def run_retention(folder, text):
     count = len(re.findall(r"^vsupply\d+ ", text, flags=re.MULTILINE))
     session = retention.Session(folder)
     try:
-        with _piped(session):
+        with session:
             results = retention.measure(session, retention_cells(count))
     except (SimulationError, retention.RetentionError) as error:
         return {"status": "failed", "message": str(error), "cpu": session.cpu, "reused": False}

@@ -23,7 +23,7 @@ def test_lobe_closing_inside_the_range():
 
 
 def test_lobe_closing_just_above_the_lower_end():
-    assert retention.bisect(holds_from(51))[0] == 51
+    assert retention.bisect(holds_from(21))[0] == 21
 
 
 def test_lobe_closing_at_the_upper_end():
@@ -31,8 +31,8 @@ def test_lobe_closing_at_the_upper_end():
 
 
 def test_lobe_open_at_both_ends_is_an_error():
-    with pytest.raises(RetentionError, match="still holds at 50 mV"):
-        retention.bisect(holds_from(50))
+    with pytest.raises(RetentionError, match="still holds at 20 mV"):
+        retention.bisect(holds_from(20))
 
 
 def test_lobe_closed_at_both_ends_is_an_error():
@@ -41,30 +41,66 @@ def test_lobe_closed_at_both_ends_is_an_error():
 
 
 def test_lobe_changing_sign_twice_ends_on_a_change():
-    # noise near zero: open at 300 mV, closed again at 301 mV, open from 303 mV
+    # noise near zero: open at 298 mV, closed again at 299 mV and 300 mV, open from 301 mV
+    def holds(supply):
+        return supply == 298 or supply >= 301
+
+    drv, seen = retention.bisect(holds)
+    assert seen[drv] is True and seen[drv - 1] is False
+    assert drv == 301
+    assert 298 not in seen
+
+
+def test_lobe_changing_sign_twice_where_the_bisection_lands_on_the_noise():
+    # the same band moved by 2 mV puts a halving on the open point, 3 mV below the last change
     def holds(supply):
         return supply == 300 or supply >= 303
 
     drv, seen = retention.bisect(holds)
-    assert seen[drv] is True and seen[drv - 1] is False
-    assert drv == 303
-    assert 300 not in seen
+    assert drv == 300
+    assert seen[300] is True and seen[299] is False
 
 
-def test_lobe_changing_sign_twice_where_the_bisection_lands_on_the_island():
-    # an open island at 187 mV, which the second halving visits, below a DRV of 300 mV
+def test_lobe_changing_sign_twice_where_the_bisection_lands_on_an_island():
+    # an open island at 164 mV and 165 mV, which the fourth step visits, below a DRV of 300 mV
     def holds(supply):
-        return 186 <= supply <= 187 or supply >= 300
+        return 164 <= supply <= 165 or supply >= 300
 
     drv, seen = retention.bisect(holds)
-    assert drv == 186
-    assert seen[187] is True and seen[185] is False
+    assert drv == 164
+    assert seen[165] is True and seen[163] is False
 
 
 def test_bisection_refuses_a_step_it_did_not_ask_for():
     search = retention.Bisection()
     with pytest.raises(RetentionError, match="told about 60 mV"):
         search.tell(60, True)
+
+
+def test_failed_bisection_has_no_drv():
+    search = retention.Bisection()
+    search.tell(20, False)
+    search.fail("the butterfly crosses 5 times")
+    assert search.done and search.next() is None
+    with pytest.raises(RetentionError, match="5 times"):
+        search.drv
+
+
+def test_one_cell_that_cannot_be_decided_fails_alone(monkeypatch):
+    cells = [retention.Cell(f"vsupply{index}", f"rq{index}", f"rqb{index}", f"q{index}", f"qb{index}")
+             for index in range(3)]
+
+    def run_step(session, cells, supplies, idle):
+        found = [Step(supply, 3 if supply >= 0.2 else 1, (0.01, 0.01) if supply >= 0.2 else (0.0, 0.0))
+                 for supply in supplies]
+        if supplies[1] < 0.2:
+            found[1] = RetentionError(f"at {supplies[1]:.3f} V: the butterfly curves cross 5 times")
+        return found
+
+    monkeypatch.setattr(retention, "run_step", run_step)
+    results = retention.measure(None, cells)
+    assert [drv for _, drv in results][0::2] == [pytest.approx(0.2), pytest.approx(0.2)]
+    assert isinstance(results[1][1], RetentionError) and "5 times" in str(results[1][1])
 
 
 def test_bisection_refuses_a_range_that_is_not_whole_millivolts():
@@ -76,7 +112,7 @@ def test_bisection_refuses_a_range_that_is_not_whole_millivolts():
 
 def test_unfinished_bisection_has_no_drv():
     search = retention.Bisection()
-    search.tell(50, False)
+    search.tell(20, False)
     with pytest.raises(RetentionError, match="not finished"):
         search.drv
 

@@ -259,7 +259,7 @@ def test_retention_deck_options_and_models():
 
 
 def test_retention_deck_names_the_bisection_it_was_run_for():
-    assert "* bisected from 50 mV to 600 mV in steps down to 1 mV, 401 points from -0.05 to 1.05 of the supply" \
+    assert "* bisected from 20 mV to 600 mV in steps down to 1 mV, 401 points from -0.05 to 1.05 of the supply" \
         in retention_deck(1)
 
 

@@ -207,10 +207,7 @@ def test_drv_of_the_shared_decks_meets_one_candidate_decks(ci_lines, tmp_path):
 
 # A scan of this cell on 1 mV steps at ss and -40 C lost the state at 41 mV and held from 42 mV
 # (smaller lobe 0.10 mV there, 1.97 mV at 50 mV), the same with tenfold gmin, abstol and idle
-# resistance.
-@pytest.mark.xfail(strict=True, reason="listed miss: retention.LOWEST is 50 mV, and this lvt pull-down cell at ss "
-                                       "and -40 C holds at 50 mV with a DRV of 42 mV, so the bisection refuses it and "
-                                       "the sweep fails its figure")
+# resistance. While the bisection's lower end sat at 50 mV it refused the cell.
 def test_lvt_pulldown_at_ss_and_cold_has_a_drv(ci_lines):
     line = line_of(ci_lines, "cell_420_560_785_150_lvt_svt", "ss", -40.0)
     assert line["status"] == "ok", line["reason"]
