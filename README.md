@@ -52,7 +52,7 @@ On a fresh machine, from the repository's root:
 | `make cells` | makes `.venv`, then for each cells/DESIGN/sizing.toml writes the schematics beside it and the layouts into build/gds and build/lef |
 | `make test` | `make venv`, the unit tests, `make cells` and `make signoff`, in that order |
 
-`make sweep` is the main job. The sweep runs its nominal stage. Its mismatch and DRV stages, the selection into sets, the tile and the retention design are not built yet, and signoff/pending lists each open item.
+`make sweep` is the main job. The sweep runs its nominal stage, which includes the DRV without mismatch. Its mismatch stage, the DRV over samples among it, the selection into sets, the tile and the retention design are not built yet, and signoff/pending lists each open item.
 
 | Target | What it does |
 |---|---|
@@ -60,7 +60,7 @@ On a fresh machine, from the repository's root:
 | `make unit` | pytest in `.venv`, which fails when it collects no test |
 | `make signoff` | `signoff run` on every signoff/*.toml but the limits and rows files, with `.venv/bin` first on PATH and `-j` from `nproc` (`JOBS=` sets it) |
 | `make datasheet` | `make venv` and `make cells`, then signoff's spec check of dense6t with `.venv/bin` first on PATH, and from its values the tables and pictures of doc/dense6t.rst, which name the command and the commit it ran at. CI does not run it. |
-| `make drv-curve` | `make venv` and `make cells`, then scripts/drv_curve.py, which runs the retention bench without mismatch at every corner and at -40 and 125 C and scans the smaller hold lobe from 0.05 V to 0.60 V on 10 mV steps in each run, into doc/dense6t_drv_curve.csv and .png. It fails where the scan disagrees with the bisection. CI does not run it. |
+| `make drv-curve` | `make venv` and `make cells`, then scripts/drv_curve.py, which runs the retention bench without mismatch at every corner and at -40 and 125 C and scans the smaller hold lobe from 0.02 V to 0.60 V on 10 mV steps in each run, into doc/dense6t_drv_curve.csv and .png. It fails where the scan disagrees with the bisection. CI does not run it. |
 
 Where python3 is a pyenv shim, `make venv` builds the venv from the interpreter that the shim resolves to, so the venv keeps working with an empty HOME. The schematics in cells/ are committed and are marked as generated on their first line. Everything in build/ is remade.
 
@@ -130,7 +130,7 @@ The nominal stage measures the DRV without mismatch of every candidate that meet
 
 A retention deck holds up to four candidates, each on a supply source of its own that also holds its bitlines and n-well, with the wordline at 0 V. One source vfraction forces every cell, each cell's forcing node at v(fraction) times its own supply. The forcing resistors (1 mOhm, and 1e18 Ohm on the idle node), the options (gmin and abstol at 1e-18, ngspice's reltol) and the bisection are those of coasize.retention, which signoff's retention bench runs, and the models are the corner's files included directly, as in the other decks. coasize.retention drives the deck in ngspice's pipe mode and bisects its cells side by side, each step one pair of forced sweeps with every cell at its own supply.
 
-Each cell's steps go to stepsN.csv in the deck's folder, and drv.csv holds each cell's DRV or the reason why its bisection failed, both before done.txt. The DRV in candidates.csv is recomputed from the steps file, so a rerun reads it back, and a missing or garbled steps file, or one that gives another DRV than the bisection, fails the figure. A cell that still holds at 50 mV or has lost its state at 600 mV fails its own figure alone. A step at which a cell's butterfly crosses neither once nor three times stops the bisection of the whole deck, which is then split in halves like any failed deck until the cell fails alone.
+Each cell's steps go to stepsN.csv in the deck's folder, and drv.csv holds each cell's DRV or the reason why its bisection failed, both before done.txt. The DRV in candidates.csv is recomputed from the steps file, so a rerun reads it back, and a missing or garbled steps file, or one that gives another DRV than the bisection, fails the figure. A cell that still holds at 20 mV or has lost its state at 600 mV fails its own figure alone, and so does a cell whose butterfly crosses neither once nor three times at a step. A deck that ngspice cannot finish is split in halves like any failed deck.
 
 Every cell of a deck is solved at every step of the others, and a step at which one cell falls back to gmin stepping takes the whole deck with it. At ss and -40 C a deck of 16 candidates of the default sweep cost 46 CPU seconds against 9.5 for the same cells in decks of one, while at 125 C the larger decks cost less. Over the default sweep's DRV stage, decks of four cost about three quarters of decks of one (see Cost).
 
@@ -147,7 +147,9 @@ Every cell of a deck is solved at every step of the others, and a step at which 
 | sf (fast NMOS, slow PMOS) | 0.128 | 0.081 |
 | fs (slow NMOS, fast PMOS) | 0.300 | 0.392 |
 
-The bisection's lower end of 50 mV is too high for cells with an lvt pull-down at ss and -40 C. Two such cells held at 50 mV, and a scan on 1 mV steps put their DRV at 42 mV and 44 mV, the same with gmin, abstol and the idle resistance lowered tenfold. coasize.retention refuses a cell that holds at its lower end, so the sweep fails the figure of every such candidate, which then does not meet every nominal row. tests/test_sweep_ci.py lists it as a miss.
+signoff starts ngspice with a .spiceinit of its own, which selects the compatibility mode hs a, while the sweep's decks run in ngspice's own mode. The figures without mismatch agree, as the table shows, but the two modes draw different mismatch. In tests/test_retention_second.py sample 1 at ss and -40 C has a DRV of 0.141 V in signoff's mode and 0.088 V without it, so the sweep's samples will not be signoff's.
+
+A lower end of 50 mV was too high for cells with an lvt pull-down at ss and -40 C. Two such cells held at 50 mV, and a scan on 1 mV steps put their DRV at 42 mV and 44 mV, the same with gmin, abstol and the idle resistance lowered tenfold, so the lower end moved to 20 mV. test_lvt_pulldown_at_ss_and_cold_has_a_drv in tests/test_sweep_ci.py holds one of them at 42 mV.
 
 ### Output
 
@@ -189,12 +191,11 @@ The columns carry the benches' names, so the leakage column is the bench's `leak
 | read_snm | all 676, 73 of them at 1.8 V | the read butterfly curves cross 5, 7 or 9 times. The bench's 1101-point sweep gives the same for the one such cell run through it (0.42/0.465/0.56, svt, at sf and -40 C), whose curves cross at the symmetric point and at two more between it and the stored states. |
 | leakage | 48 of them, all at sf, -40 C and 1.2 V | the operating point lands on the metastable point, which the sweep refuses rather than report its current |
 
-`coasize sweep sweeps/default.toml -j 3` at commit 92e0694, on 3 of this machine's 8 cores while other work ran, took 518.7 s of wall time and 1471.4 CPU seconds of ngspice in 1582 decks. Its DRV stage took 269.9 CPU seconds (0.50 s a candidate and condition) and about 100 s of wall time, read from the deck files' times, in 140 retention decks, 4 of them reruns in halves, for the 68 candidates that met the other nominal rows at 8 conditions. An earlier run of the same retention decks, with the same DRVs, took 293.7 CPU seconds, and its 543 cells that finished there took 378.0 CPU seconds when run again one to a deck. 502 of the 544 lines have a DRV, the worst 0.427 V (cell_500_555_775_150_svt_svt at fs, slow NMOS and fast PMOS, and 125 C), under the limit of 0.45 V. With the DRV, 26 of the 100 candidates meet every nominal row.
+`coasize sweep sweeps/default.toml -j 7 --quiet` at commit 15ac638, on this machine's 8 cores with nothing else running, took 3 min 27 s, of which the sweep reported 205.9 s of wall time and 1300.1 CPU seconds of ngspice in 1578 decks. Its DRV stage took 285.0 CPU seconds (0.52 s a candidate and condition) in 136 retention decks, none of them reruns, for the 68 candidates that met the other nominal rows at 8 conditions. 543 of the 544 lines have a DRV, from 0.042 V (the lvt pull-downs at ss and -40 C) to 0.427 V (cell_500_555_775_150_svt_svt at fs, slow NMOS and fast PMOS, and 125 C), under the limit of 0.45 V. With the DRV, 67 of the 100 candidates meet every nominal row. An earlier run at commit 92e0694, with the bisection's lower end at 50 mV and 3 workers, failed the DRV of all 41 candidates with an lvt pull-down at ss and -40 C, and its 543 cells that finished in shared retention decks gave the same DRV in decks of one in 538 cases and 1 mV apart in 5, at 378.0 CPU seconds against 293.7 for the shared decks.
 
 | DRV failed | Lines | Reason |
 |---|---|---|
-| every candidate with an lvt pull-down, at ss and -40 C | 41 | the cell still holds at 50 mV, the bisection's lower end (see DRV) |
-| cell_420_465_835_150_svt_lvt at sf and -40 C | 1 | the hold butterfly at 0.169 V crosses 5 times, in a deck of its own too |
+| cell_420_465_835_150_svt_lvt at sf and -40 C | 1 | the hold butterfly at 0.165 V crosses 5 times. At 92e0694 the same cell crossed 5 times at 0.169 V, alone in its deck too |
 
 sweeps/ci.toml's 3 candidates cost 5.3 CPU seconds in 3 retention decks, and 8.4 CPU seconds with the nominal decks.
 
@@ -228,7 +229,7 @@ The goal of the work order was 30 against the `.lib` form, and the engine reache
 
 The project's own rows judge the cell under mismatch where the locked rows do not. read_snm_3sigma holds the read SNM of the 80 samples of read_snm_mismatch at the mean less three sigma, so that a weak cell fails on the spread of its samples and not only when one of them happens to fall under the limit. doc/design_review.rst gives the score of both fault entries over five more seeds, under which the three-sigma entry caught the faulted cell every time, once by only 8 mV. signoff judges a 3sigma row with a lower limit at the mean less three times the sample standard deviation (n - 1 in the divisor). In the run of doc/dense6t.rst that is 0.2802 V at sf and 125 C, and tests/test_datasheet.py holds the pair that signoff wrote against the mean and sigma of the 40 samples. write_margin_mismatch and read_current_mismatch take 40 samples each at the condition where a run over every corner and temperature found the figure least. write_noise_margin is a stretch row, printed beside the write margin and judged against nothing, since the specification gives it no limit.
 
-The data retention voltage (DRV) is the lowest cell supply at which both lobes of the hold butterfly are open. The retention testbench is a command and not a plain deck, since each supply that it tries follows from the lobe at the one before. signoff starts `python3 -m coasize.retention benches/dense6t/retention.sp` once for each corner, temperature and sample. The command puts signoff's models and cells in front of the deck and runs ngspice in pipe mode (`ngspice -p`), which keeps the circuit and its mismatch draw while the command alters the supply between steps. Each step is a hold butterfly, WL at 0 V with BL, BLB and VPB at the cell supply, from two DC sweeps of 401 points that force q and then qb from 5% below 0 V to 5% above the supply. The bisection tries 0.05 V and 0.60 V first and then halves the bracket to 1 mV, which takes 12 steps. It decides on the sign of the smaller lobe and never interpolates, since the lobe rises steeply from zero. The command prints each step and `drv = ` the lowest supply that held, and writes the steps to retention.csv in its run folder.
+The data retention voltage (DRV) is the lowest cell supply at which both lobes of the hold butterfly are open. The retention testbench is a command and not a plain deck, since each supply that it tries follows from the lobe at the one before. signoff starts `python3 -m coasize.retention benches/dense6t/retention.sp` once for each corner, temperature and sample. The command puts signoff's models and cells in front of the deck and runs ngspice in pipe mode (`ngspice -p`), which keeps the circuit and its mismatch draw while the command alters the supply between steps. Each step is a hold butterfly, WL at 0 V with BL, BLB and VPB at the cell supply, from two DC sweeps of 401 points that force q and then qb from 5% below 0 V to 5% above the supply. The bisection tries 0.02 V and 0.60 V first and then halves the bracket to 1 mV, which takes 12 steps. It decides on the sign of the smaller lobe and never interpolates, since the lobe rises steeply from zero. The command prints each step and `drv = ` the lowest supply that held, and writes the steps to retention.csv in its run folder.
 
 | Setting | Value | Reason |
 |---|---|---|
@@ -237,7 +238,7 @@ The data retention voltage (DRV) is the lowest cell supply at which both lobes o
 | noise floor | 0.2% of the supply | ngspice's reltol of 1e-3 leaves noise of that order where the curves nearly meet, and a smaller gap counts as no crossing |
 | falling fit | pooled adjacent violators | at ss and -40 C the DC steps fall back to gmin stepping and some land mV off the curve, so each read curve is made non-increasing first, and the log gives how far the fit moved a point |
 
-A cell that still holds at 0.05 V points at the solver's floor, and one that has lost its state at 0.60 V is out of range. Both stop the command with exit code 1, as does a butterfly that crosses other than once or three times, so neither ever passes as a DRV at the end of the range.
+Two inverters hold no state below 2 ln 2 kT/q, which is 28 mV at -40 C, so a cell that still holds at 0.02 V points at the solver's floor, and one that has lost its state at 0.60 V is out of range. Both stop the command with exit code 1, as does a butterfly that crosses other than once or three times, so neither ever passes as a DRV at the end of the range.
 
 | Testbench | Rows | Runs |
 |---|---|---|
