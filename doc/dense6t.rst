@@ -148,7 +148,7 @@ Lone devices of the cell's sizes skew the same way. scripts/device_currents.py s
 
 ``make datasheet`` runs the spec check of sign-off, copies its spec/values.csv to doc/dense6t_values.csv and writes the tables below from that copy and the specification with ``coasize datasheet``. tests/test_datasheet.py checks that the committed tables are what the command writes from the committed copy.
 
-``make datasheet`` stops where sign-off fails. The run at commit 1263a69 that made the tables below ended SIGNOFF FAIL. Its spec check failed on the row dense6t:spec:drv of signoff/pending, under which nothing failed once the retention bench was built, besides the row pattern, which is open. Every row with a figure was met. The steps of the target after the run were then run by hand, as the Makefile writes them, on that run's values.
+``make datasheet`` stops where sign-off fails. The run at commit 1ebdc4c that made the tables below passed the target through, with every row that has a figure met and the row pattern open. Its values are those of the run at commit 1263a69 to the last digit, which had the bisection's lower end at 50 mV.
 
 .. include:: dense6t_values.rst
 
@@ -185,7 +185,7 @@ The curves come from the same run as the tables. ``make datasheet`` draws each w
 Data retention
 ~~~~~~~~~~~~~~
 
-The data retention voltage (DRV) is the lowest supply at which the cell in hold keeps its state. The testbench retention.sp draws the hold butterfly, and ``python3 -m coasize.retention`` bisects the supply in whole millivolts from 50 mV to 600 mV. A supply where the two curves cross three times holds, one where they cross once has lost the state, and the DRV is the lowest supply seen to hold. Each run folder keeps the steps of its bisection in retention.csv. The drv table above gives the greatest of the 40 samples at each condition, and the greatest of all is |drv greatest|.
+The data retention voltage (DRV) is the lowest supply at which the cell in hold keeps its state. The testbench retention.sp draws the hold butterfly, and ``python3 -m coasize.retention`` bisects the supply in whole millivolts from 20 mV to 600 mV. A supply where the two curves cross three times holds, one where they cross once has lost the state, and the DRV is the lowest supply seen to hold. Each run folder keeps the steps of its bisection in retention.csv. The drv table above gives the greatest of the 40 samples at each condition, and the greatest of all is |drv greatest|.
 
 Sign-off gives sample N the seed N at every condition, and sample 11 holds the greatest DRV at six of the eight conditions.
 
@@ -197,9 +197,9 @@ Sign-off gives sample N the seed N at every condition, and sample 11 holds the g
 .. figure:: dense6t_drv_curve.png
    :alt: smaller hold lobe of the extracted dense6t against the supply at each corner at -40 C and 125 C
 
-   The smaller hold lobe of the extracted cell without mismatch against the supply on 10 mV steps from 50 mV to 600 mV, at each corner at -40 C (dashed) and 125 C, with the DRV of each condition's bisection as a dot and the limit dotted.
+   The smaller hold lobe of the extracted cell without mismatch against the supply on 10 mV steps from 20 mV to 600 mV, at each corner at -40 C (dashed) and 125 C, with the DRV of each condition's bisection as a dot and the limit dotted.
 
-``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv at commit e9d85e4 with scripts/drv_curve.py. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 2`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.57 mV for each mV of supply at fs and 125 C, whose nominal DRV of 0.392 V is the highest of the ten conditions. There the lobe is 32.7 mV at 0.45 V.
+``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv at commit 13f00d2 with scripts/drv_curve.py. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 8`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.57 mV for each mV of supply at fs and 125 C, whose nominal DRV of 0.392 V is the highest of the ten conditions. There the lobe is 32.7 mV at 0.45 V.
 
 Testbenches
 -----------

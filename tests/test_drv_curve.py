@@ -25,9 +25,9 @@ def steps(holding):
             for supply in drv_curve.supplies()]
 
 
-def test_grid_runs_from_50_mv_to_600_mv_on_10_mv_steps():
+def test_grid_runs_from_20_mv_to_600_mv_on_10_mv_steps():
     grid = drv_curve.supplies()
-    assert len(grid) == 56 and grid[0] == 0.05 and grid[-1] == 0.6
+    assert len(grid) == 59 and grid[0] == 0.02 and grid[-1] == 0.6
     assert all(round((high - low) * 1000) == 10 for low, high in zip(grid, grid[1:]))
 
 
