@@ -178,6 +178,14 @@ def test_candidate_whose_bisection_fails_marks_only_itself(tmp_path, monkeypatch
 
 def test_deck_that_ngspice_cannot_load_is_split_and_fails_its_candidate_alone(tmp_path, monkeypatch):
     shorted(monkeypatch, OTHER, "xbroken x{index}.q 0 nokit_cell")
+    sessions = []
+
+    class Recorded(retention.Session):
+        def __enter__(self):
+            sessions.append(self)
+            return super().__enter__()
+
+    monkeypatch.setattr(retention, "Session", Recorded)
     summary = run(write_sweep(tmp_path), tmp_path / "runs")
     assert (summary["drv_decks"], summary["drv_reruns"], summary["drv_failed"]) == (3, 2, 1)
     lines = lines_of(tmp_path / "runs" / "drv" / "candidates.csv")
@@ -185,8 +193,9 @@ def test_deck_that_ngspice_cannot_load_is_split_and_fails_its_candidate_alone(tm
     assert other["status"] == "failed"
     assert other["reason"].startswith("drv: the retention run failed on this candidate alone: ")
     assert "unknown subckt: xbroken" in other["reason"]
-    # the session that failed to start has stopped its ngspice
-    assert not simulate.RUNNING
+    # the sessions that failed to start have stopped their ngspice, while other tests' runs may go on
+    assert sessions and all(session.process.poll() is not None for session in sessions)
+    assert not {session.process.pid for session in sessions} & simulate.RUNNING
     assert dense["status"] == "ok" and float(dense["drv"]) == 0.081
 
 
