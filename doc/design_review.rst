@@ -31,7 +31,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - A 40-instance DRV deck with 151 supply steps took 12.6 s to 18.8 s, which put the DRV stage of the default sweep at 1.6 h to 3 h on 8 cores against a plan of 10 minutes.
      - high
      - The sweep runs in stages (nominal, mismatch, retention), on a 51-step DRV grid, first at the condition with the highest nominal DRV. Its report gives each stage's decks and CPU time.
-     - The first run of the default sweep, whose stage times go into the README. The sweep is not built, so this has not run yet.
+     - The default sweep at commit 15ac638 bisected the nominal DRV of 68 candidates at 8 conditions in 136 retention decks of up to four, in 285.0 CPU seconds, 0.52 s a candidate and condition (README, Sweep, Cost). Bisection replaced the 51-step grid. The DRV over 40 samples belongs to the mismatch stage (issue 11), which is not built, so its cost has not been measured.
    * - 5
      - The smallest cell ratio leads the dense set and passes every nominal row, while its read SNM over 40 samples can fall under the limit. The sweep measured it nowhere.
      - medium
@@ -66,7 +66,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The CI budget counted neither the drawn checks on six layouts nor the rebuild of two faulted copies, which left almost no margin under the 60 minutes on 2 cores.
      - medium
      - The budget counts both, and the measured time of each check goes into the README. The budget is redone from those figures before the second design is added.
-     - The Sign-off section of the README gives each check's time from ``.ci/run`` in fresh clones, on 2 cores (3 min 39 s in all) and on 8 cores (1 min 43 s), with the dense cell's drawn checks, its 130 bench runs and the faulted copy. The retention bench, the tile and the second design are not built, so the budget is not redone for them yet.
+     - The Sign-off section of the README gives each check's time from ``.ci/run`` in fresh clones, on 2 cores (3 min 39 s in all) and on 8 cores (1 min 43 s), with the dense cell's drawn checks, its 130 bench runs and the faulted copy. With the retention bench, ``.ci/run`` at commit 25d2e68 took 12 min 41 s on 2 cores and 6 min 42 s on 8, of which the 320 drv runs alone take 6 min 25 s on 2 cores (README, Sign-off). The tile and the second design are not built, so the budget is not redone for them yet.
    * - 12
      - The idle forcing resistor of 1 TOhm loads the free storage node with 1 pS, as much as the default gmin. At ss and -40 C it raised the hold-butterfly DRV of the dense cell from 167 mV to 218 mV with its source at ground, to 286 mV with it at VDD, and with the source following the forced node, as the butterfly bench has it, the butterfly had one crossing up to 0.32 V and five up to 0.41 V. Dropping gmin and abstol tenfold moved none of these by more than 5 uV, so the planned tenfold test could not see the fault. A 10 ms hold kept more than half the supply across a cell 17 mV below the DRV, so the transient check could not fail.
      - high
@@ -152,12 +152,12 @@ The plan was reviewed again after the dense cell landed (findings S1 to S5). Par
      - A DRV run on a 10 mV grid with 1 mV refinement costs about 16 s, so the 320 drv runs of one design take about 84 CPU minutes and break the CI budget.
      - high
      - The bench bisects the supply with the forced sweep scaled to it, about 0.7 s a run. The 10 mV curve of the lobe is made outside CI for the datasheet.
-     - Not built. Issue 10 builds the retention bench with a test of the bisection against a fine scan within 2 mV, and writes the measured drv time into the README.
+     - The bench bisects from 20 mV to 600 mV in 12 steps. tests/test_retention.py holds the bisection on lobes that close inside the range, stay open or closed at both ends and change sign twice near zero. test_scan_agrees_with_bisection_within_2_mv in tests/test_retention_second.py ran and passes at ss and -40 C, where a 1 mV scan and the bisection both give 84 mV, and ``make drv-curve`` at commit 13f00d2 found the 10 mV scan consistent with the bisection at all ten conditions. The 320 drv runs took 6 min 25 s on 2 cores and 1 min 54 s on 8 at commit 25d2e68, 12.6 CPU minutes, three times the plan's 4 minutes, and the whole ``.ci/run`` 12 min 41 s on 2 cores (README, Sign-off).
    * - S3
      - The retention stage was ordered by a nominal DRV that no stage computed, its second method compared instances of one deck with signoff's samples as if they were the same draws, and seeds tied to the deck index redrew every later candidate when an axis grew.
      - high
      - The nominal stage writes DRV at the eight conditions of the drv row. The mismatch stage is compared with signoff by the mean and sigma over 40 samples. Each candidate's seed comes from the sweep's seed and its sizing.
-     - Seeds: ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py, which add candidates to the cell ratio and flavour axes of a small sweep and compare every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute, whichever is larger. The nominal DRV column (issue 10) and the mean and sigma comparison (issue 11) are not built.
+     - Seeds: ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py, which add candidates to the cell ratio and flavour axes of a small sweep and compare every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute, whichever is larger. The nominal DRV: the sweep writes a drv column at the eight conditions of the drv row, and test_dense6t_drv_meets_signoff_sim_at_every_condition_of_the_row in tests/test_sweep_drv.py holds the dense6t sizing's figures equal to ``signoff sim signoff/dense6t.toml retention --schematic --samples 0`` at all eight (README, Sweep, DRV). The mean and sigma comparison (issue 11) is not built.
    * - S4
      - The three-sigma read SNM row and the mismatch rows of write margin and read current were to live in the configuration, which the sweep does not read, so a faulted sizing under a new seed passed the sweep and failed sign-off.
      - medium

@@ -251,18 +251,21 @@ Two inverters hold no state below 2 ln 2 kT/q, which is 28 mV at -40 C, so a cel
 
 The spec check makes 545 runs. The faults check plants tests/faults/pulldown_to_access.patch twice, once for each of read_snm_mismatch and read_snm_3sigma, and makes 80 runs on each faulted copy after its rebuild.
 
-Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI=true bash .ci/run` in two fresh clones of commit 0cf0b95, one pinned to two cores with taskset (so `make signoff` ran with `-j 2`) and one on all eight cores of this machine. Neither clone had ../shared beside it, so lock had nothing to compare.
+Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI=true bash .ci/run` in two fresh clones of commit 25d2e68, one pinned to two cores with taskset (so `make signoff` ran with `-j 2`) and one on all eight cores of this machine. Neither clone had ../shared beside it, so lock had nothing to compare. The drv row alone is `signoff sim signoff/dense6t.toml retention --samples 40` in the working tree at the same commit, pinned to two other cores with `-j 2` while the two-core clone ran, and on all eight cores with `-j 8` with nothing else running.
 
 | Check | What it runs | 2 cores, `-j 2` | 8 cores, `-j 8` |
 |---|---|---|---|
 | lock | the project's copies against the locked files | not run | not run |
-| drc | the PDK's KLayout deck and Magic's full rules on each layout | 7 s | 6 s |
+| drc | the PDK's KLayout deck and Magic's full rules on each layout | 5 s | 5 s |
 | lvs | Magic's extraction and netgen against each schematic | 2 s | 1 s |
 | pex | extraction with parasitics for the testbenches | 2 s | 1 s |
 | lef | each LEF abstract against its layout | 2 s | 1 s |
-| spec | the 225 testbench runs above | 104 s | 26 s |
-| faults | two faulted copies, each rebuilt, with 80 runs on each | 89 s | 28 s |
-| unit tests | pytest, 504 tests and 1 listed miss, with the CI sweep and its runs of signoff sim | 106 s | 93 s |
-| `.ci/run` | pip install, unit tests, `make cells`, `make signoff` | 5 min 49 s | 3 min 7 s |
+| spec | the 545 testbench runs above | 476 s | 125 s |
+| drv alone | the 320 retention runs of the spec check | 6 min 25 s | 1 min 54 s |
+| faults | two faulted copies, each rebuilt, with 80 runs on each | 67 s | 29 s |
+| unit tests | pytest, 758 tests and 2 listed misses, with the CI sweep and its runs of signoff sim | 183 s | 201 s |
+| `.ci/run` | pip install, unit tests, `make cells`, `make signoff` | 12 min 41 s | 6 min 42 s |
 
-signoff loads each corner's model files directly, so a testbench run costs about 0.6 s, not the 6 s to 8 s of a deck that loads the PDK's models through `.lib`. The retention testbench, the tile and the second design are not built, so their share of the 60-minute budget is not timed yet.
+signoff loads each corner's model files directly, so a testbench run costs about 0.6 s, not the 6 s to 8 s of a deck that loads the PDK's models through `.lib`. A retention run costs more. The 320 runs of the drv row took 676 CPU seconds of ngspice on two cores, 2.1 s a run, from 1.2 s at fs and 125 C to 4.5 s at ss and -40 C, where most DC steps fall back to gmin stepping, and the command's start adds about 0.1 s. With the user time of the whole run that is 12.6 CPU minutes on two cores and 14.6 on eight.
+
+The plan's budget priced the drv row at 4 CPU minutes (0.7 s a run) and the whole of both designs at about 16 minutes on 2 cores. The drv row costs about three times that, since signoff's ngspice runs in the compatibility mode hs a and the cold runs fall back to gmin stepping. The whole `.ci/run` of dense6t takes 12 min 41 s on 2 cores. The retention design, with its own 320 drv runs, its tile and pattern bench and the second faulted copy, is priced from these figures at about 12 more minutes on 2 cores, which keeps CI under its 60 minutes. The tile and the second design are not built, so their share is not timed yet.
