@@ -147,7 +147,7 @@ The plan was reviewed again after the dense cell landed (findings S1 to S5). Par
      - The default sweep, priced from the measured cost of a butterfly, needs at least 71 minutes on 8 cores, mostly in a retention stage that the plan had priced at a tenth of its cost, against a goal of 10 minutes.
      - high
      - Stages are counted in CPU seconds from the runs. DRV is found by bisection on the supply, the nominal stage computes it for every survivor, and the mismatch stage runs in set order and lists the survivors it did not reach as not screened.
-     - The nominal stage counts the CPU seconds of its decks from the runs and prints them. Its run of the default sweep at commit ba2a573 took 160.6 s of wall time on 8 cores and 1163.7 CPU seconds for 100 candidates at 45 conditions (README, Sweep, Cost). The DRV and mismatch stages (issues 10 and 11) are not built, so the whole sweep is not timed against the 10-minute goal yet.
+     - The nominal stage counts the CPU seconds of its decks from the runs and prints them. Its run of the default sweep at commit ba2a573 took 160.6 s of wall time on 8 cores and 1163.7 CPU seconds for 100 candidates at 45 conditions (README, Sweep, Cost). With the nominal DRV, the run at commit 15ac638 took 205.9 s of wall time on 8 cores and 1300.1 CPU seconds, 285.0 of them in the DRV decks. The mismatch stage (issue 11) is not built, so the whole sweep is not timed against the 10-minute goal yet.
    * - S2
      - A DRV run on a 10 mV grid with 1 mV refinement costs about 16 s, so the 320 drv runs of one design take about 84 CPU minutes and break the CI budget.
      - high
