@@ -546,6 +546,23 @@ def failure(code, log, folder, needed=()):
     return ""
 
 
+def _reused_or_ready(folder, text, outputs):
+    """The result of a finished run of text in folder, or None once the folder holds text and none of its outputs."""
+    deck = folder / "run.sp"
+    done = folder / "done.txt"
+    if done.is_file() and deck.is_file() and deck.read_text() == text:
+        return {"status": "done", "message": "", "cpu": float(done.read_text().split()[0]), "reused": True}
+
+    if STOPPING.is_set():
+        raise SimulationError("the sweep is stopping, so no deck starts")
+    folder.mkdir(parents=True, exist_ok=True)
+    done.unlink(missing_ok=True)
+    for path in outputs:
+        path.unlink(missing_ok=True)
+    deck.write_text(text)
+    return None
+
+
 def run_deck(folder, text, part="forced"):
     """Runs one deck in its own folder, or reuses its finished run, and returns what happened.
 
@@ -557,20 +574,12 @@ def run_deck(folder, text, part="forced"):
     if part == "retention":
         return run_retention(folder, text)
     folder = Path(folder)
-    deck = folder / "run.sp"
     done = folder / "done.txt"
     writes = WRITE_FILES[:2 * text.count(".nodeset")]
     files = {"forced": FILES, "write": writes, "all": FILES + writes}[part]
-    if done.is_file() and deck.is_file() and deck.read_text() == text:
-        return {"status": "done", "message": "", "cpu": float(done.read_text().split()[0]), "reused": True}
-
-    if STOPPING.is_set():
-        raise SimulationError("the sweep is stopping, so no deck starts")
-    folder.mkdir(parents=True, exist_ok=True)
-    done.unlink(missing_ok=True)
-    for name in FILES + WRITE_FILES:
-        (folder / name).unlink(missing_ok=True)
-    deck.write_text(text)
+    reused = _reused_or_ready(folder, text, [folder / name for name in FILES + WRITE_FILES])
+    if reused:
+        return reused
     code, log, cpu = ngspice(folder)
 
     message = failure(code, log, folder, files)
@@ -589,18 +598,10 @@ def run_retention(folder, text):
     whole, and the sweep splits it in halves.
     """
     folder = Path(folder)
-    deck = folder / "run.sp"
     done = folder / "done.txt"
-    if done.is_file() and deck.is_file() and deck.read_text() == text:
-        return {"status": "done", "message": "", "cpu": float(done.read_text().split()[0]), "reused": True}
-
-    if STOPPING.is_set():
-        raise SimulationError("the sweep is stopping, so no deck starts")
-    folder.mkdir(parents=True, exist_ok=True)
-    done.unlink(missing_ok=True)
-    for path in [folder / BISECTIONS, *folder.glob("steps*.csv")]:
-        path.unlink(missing_ok=True)
-    deck.write_text(text)
+    reused = _reused_or_ready(folder, text, [folder / BISECTIONS, *folder.glob("steps*.csv")])
+    if reused:
+        return reused
     count = len(re.findall(r"^vsupply\d+ ", text, flags=re.MULTILINE))
     session = retention.Session(folder)
     try:
