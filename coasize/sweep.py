@@ -18,7 +18,7 @@ from coasize.layout import build
 from coasize.layout.bitcell import LayoutError
 from coasize.sizing import Sizing
 
-TOP_KEYS = {"name", "seed", "area_limit_um2", "specification", "stages", "deck_size", "axes", "candidate",
+TOP_KEYS = {"name", "seed", "area_limit_um2", "specification", "stages", "deck_size", "set_size", "axes", "candidate",
             "condition", "study"}
 AXIS_KEYS = {"pullup_width", "cell_ratio", "pullup_ratio", "pulldown_flavour", "access_flavour", "length"}
 CANDIDATE_KEYS = {"pullup_width", "access_width", "pulldown_width", "length", "pulldown_flavour", "access_flavour"}
@@ -82,6 +82,7 @@ class Sweep:
     spec_files: tuple
     stages: tuple
     deck_size: int
+    set_size: int
     candidates: list
     refused: list
     conditions: list
@@ -240,6 +241,9 @@ def read(path, root=None):
     deck_size = data.get("deck_size", 16)
     if isinstance(deck_size, bool) or not isinstance(deck_size, int) or not 1 <= deck_size <= simulate.LARGEST_DECK:
         raise SweepError(f"{source}: key 'deck_size' must be a whole number from 1 to {simulate.LARGEST_DECK}")
+    set_size = data.get("set_size", 5)
+    if isinstance(set_size, bool) or not isinstance(set_size, int) or set_size < 1:
+        raise SweepError(f"{source}: key 'set_size' must be a whole number of 1 or more: {set_size!r}")
 
     candidates, refused = [], []
     if "axes" in data:
@@ -273,7 +277,7 @@ def read(path, root=None):
                              f"of the write sweep")
 
     return Sweep(path=path, name=name, seed=seed, area_limit=area_limit, specification=specification,
-                 spec_files=tuple(files), stages=tuple(stages), deck_size=deck_size,
+                 spec_files=tuple(files), stages=tuple(stages), deck_size=deck_size, set_size=set_size,
                  candidates=sorted(unique.values(), key=lambda candidate: candidate.key), refused=refused,
                  conditions=conditions, study_supplies=supplies, text=path.read_text())
 

@@ -175,3 +175,19 @@ def test_study_supply_off_the_write_steps_is_refused(tmp_path, supplies, refused
             sweep.read(path, root=ROOT)
     else:
         assert sweep.read(path, root=ROOT).study_supplies == (1.2, 1.4)
+
+
+@pytest.mark.parametrize("value, refused", [("5", False), ("1", False), ("0", True), ("2.5", True), ("true", True)])
+def test_set_size_is_a_whole_number_of_one_or_more(tmp_path, value, refused):
+    text = (ROOT / "sweeps" / "ci.toml").read_text().replace("deck_size = 4", f"deck_size = 4\nset_size = {value}")
+    path = tmp_path / "sets.toml"
+    path.write_text(text)
+    if refused:
+        with pytest.raises(sweep.SweepError, match="set_size"):
+            sweep.read(path, root=ROOT)
+    else:
+        assert sweep.read(path, root=ROOT).set_size == int(value)
+
+
+def test_set_size_defaults_to_five():
+    assert sweep.read(ROOT / "sweeps" / "ci.toml", ROOT).set_size == 5
