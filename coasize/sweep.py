@@ -23,7 +23,10 @@ TOP_KEYS = {"name", "seed", "area_limit_um2", "specification", "stages", "deck_s
 AXIS_KEYS = {"pullup_width", "cell_ratio", "pullup_ratio", "pulldown_flavour", "access_flavour", "length"}
 CANDIDATE_KEYS = {"pullup_width", "access_width", "pulldown_width", "length", "pulldown_flavour", "access_flavour"}
 STAGES = ("nominal", "mismatch", "drv")
-BUILT_STAGES = ("nominal",)
+BUILT_STAGES = ("nominal", "mismatch", "drv")
+
+# one screening of a candidate covers every row with samples, the drv row among them
+SAMPLE_STAGES = ("mismatch", "drv")
 
 # the rows of the specification that each stage screens; a binding row that none of them
 # names is judged by sign-off alone. The nominal stage judges drv without mismatch, by
@@ -237,6 +240,11 @@ def read(path, root=None):
             raise SweepError(f"{source}: key 'stages' holds {stage!r}, and the stages are {', '.join(STAGES)}")
         if stage not in BUILT_STAGES:
             raise SweepError(f"{source}: the {stage} stage is not built yet, and only {', '.join(BUILT_STAGES)} runs")
+    if "nominal" not in stages:
+        raise SweepError(f"{source}: key 'stages' must hold nominal, on whose survivors the other stages run")
+    if any(stage in stages for stage in SAMPLE_STAGES) and not all(stage in stages for stage in SAMPLE_STAGES):
+        raise SweepError(f"{source}: the stages {' and '.join(SAMPLE_STAGES)} run together, since one screening of "
+                         f"a candidate covers every row with samples")
 
     deck_size = data.get("deck_size", 16)
     if isinstance(deck_size, bool) or not isinstance(deck_size, int) or not 1 <= deck_size <= simulate.LARGEST_DECK:
@@ -779,9 +787,95 @@ def run(sweep, root=None, runs="runs", workers=None, scheduler=None, out=None, p
         "worst_drv": worst[0] if worst else None,
         "worst_drv_at": worst[1] if worst else "",
     }
+    if all(stage in sweep.stages for stage in SAMPLE_STAGES):
+        from coasize import select
+
+        orders = select.sets(lines, sweep.specification)
+        started_stage = time.monotonic()
+        screenings = screen_sets(sweep, orders, kept, folder / "mismatch", workers, scheduler, out)
+        selected = select.write_report(folder, lines, sweep.specification, dropped, sweep.area_limit,
+                                       screens_of(screenings, sweep.specification), sweep.set_size, sweep.name)
+        rows_cpu = {}
+        for screening in screenings.values():
+            for (figure, _), seconds in screening.cpu.items():
+                rows_cpu[figure] = rows_cpu.get(figure, 0.0) + seconds
+        summary.update({
+            "mismatch_candidates": len(screenings),
+            "mismatch_met": sum(1 for screening in screenings.values() if screening.status == "met"),
+            "mismatch_decks": sum(screening.decks for screening in screenings.values()),
+            "mismatch_reruns": sum(screening.reruns for screening in screenings.values()),
+            "mismatch_cpu_seconds": sum(rows_cpu.values()),
+            "mismatch_cpu_by_figure": rows_cpu,
+            "mismatch_wall_seconds": time.monotonic() - started_stage,
+            "sets": {name: list(members) for name, members in selected["sets"].items()},
+            "wall_seconds": time.monotonic() - started,
+        })
     _report(sweep, summary, folder, out)
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
+
+
+def _mismatch_submit(scheduler):
+    """submit(function, *arguments) for the mismatch stage's decks on a dask client, and its closer."""
+    from distributed import Client
+
+    client = scheduler if isinstance(scheduler, Client) else Client(scheduler, set_as_default=False)
+
+    def submit(function, *arguments):
+        return client.submit(function, *arguments, pure=False)
+
+    def close():
+        if client is not scheduler:
+            client.close()
+    return submit, close
+
+
+def screen_sets(sweep, orders, kept, folder, workers, scheduler=None, out=None):
+    """Screens the set members over every row with samples in set order, each candidate once, until each set
+    holds sweep.set_size members that meet every row or its order runs out. Returns {key: Screening}."""
+    from coasize import mismatch
+
+    out = out or sys.stdout
+    candidates = {candidate.key: candidate for candidate in kept}
+    submit, close = _mismatch_submit(scheduler) if scheduler else (None, None)
+    screenings = {}
+    try:
+        for name, order in orders.items():
+            met = 0
+            for key in order:
+                if met >= sweep.set_size:
+                    break
+                if key not in screenings:
+                    print(f"sweep {sweep.name}: mismatch stage, {name} set, {key}", file=out, flush=True)
+                    screenings[key] = mismatch.screen(candidates[key], sweep, folder / key, workers, submit)
+                    print(f"sweep {sweep.name}: {key} {screenings[key].status}, "
+                          f"{sum(screenings[key].cpu.values()):.1f} CPU s", file=out, flush=True)
+                if screenings[key].status == "met":
+                    met += 1
+    finally:
+        if close:
+            close()
+    return screenings
+
+
+def screens_of(screenings, specification):
+    """select's {key: {row: Screen}} from the mismatch stage's Screenings."""
+    from coasize import select
+
+    found = {}
+    for key, screening in screenings.items():
+        rows = {}
+        for name, row in screening.rows.items():
+            if row.status == "failed":
+                rows[name] = select.screen(specification, name, None, "", None, None, None,
+                                           reason="; ".join(row.reasons[:3]))
+                continue
+            values = row.values()[row.condition]
+            sample = row.index if row.plan.statistic is None else None
+            rows[name] = select.screen(specification, name, row.judged, row.condition.corner, row.condition.temp,
+                                       sample, row.spread, values)
+        found[key] = rows
+    return found
 
 
 def _write_csv(path, columns, lines):
@@ -818,7 +912,7 @@ def _report(sweep, summary, folder, out):
                  if samples and sweep.specification.rows[row].get("samples") else
                  f"{row} without mismatch" if sweep.specification.rows[row].get("samples") else row for row in rows]
         ran = stage == "area" or stage in sweep.stages
-        state = "screened" if ran else "not screened, the stage is not built yet"
+        state = "screened" if ran else "not screened, the sweep file leaves the stage out"
         print(f"stage {stage}: {', '.join(named)} {state}", file=out)
     for row in binding_rows(sweep.specification):
         if not stages_of(row):
@@ -826,4 +920,14 @@ def _report(sweep, summary, folder, out):
                   file=out)
     print(f"{summary['meet_nominal']} of {summary['simulated']} candidates meet every nominal row at the "
           f"conditions run", file=out)
+    if "mismatch_candidates" in summary:
+        figures = ", ".join(f"{figure} {seconds:.1f}" for figure, seconds in summary["mismatch_cpu_by_figure"].items())
+        print(f"mismatch: {summary['mismatch_candidates']} candidates screened in set order, "
+              f"{summary['mismatch_met']} meet every row with samples, {summary['mismatch_decks']} decks of which "
+              f"{summary['mismatch_reruns']} reruns, {summary['mismatch_cpu_seconds']:.1f} CPU s ({figures}), "
+              f"wall {summary['mismatch_wall_seconds']:.1f} s", file=out)
+        for name, members in summary["sets"].items():
+            print(f"set {name}: {', '.join(members) if members else 'empty'}", file=out)
+        print(f"wrote {folder / 'candidates.csv'}, {folder / 'dropped.csv'} and {folder / 'sets.md'}", file=out)
+        return
     print(f"wrote {folder / 'candidates.csv'} and {folder / 'dropped.csv'}", file=out)

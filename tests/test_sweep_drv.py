@@ -142,7 +142,7 @@ def test_drv_row_is_judged_in_the_nominal_stage_and_its_samples_are_not_screened
     run(write_sweep(tmp_path), tmp_path / "runs", out)
     printed = out.getvalue()
     assert "stage nominal: read_snm, write_margin, read_current, drv without mismatch screened" in printed
-    assert "stage drv: drv over 40 samples not screened, the stage is not built yet" in printed
+    assert "stage drv: drv over 40 samples not screened, the sweep file leaves the stage out" in printed
     assert re.search(r"DRV: 2 of 2 candidates meet the other nominal rows and were bisected at 1 conditions, "
                      r"in 1 of the decks, of which 0 reruns and 0 reused, [0-9.]+ CPU s; 0 failed", printed)
     assert "worst DRV without mismatch: 0.08" in printed
