@@ -91,3 +91,10 @@ datasheet: venv cells
 # the smaller hold lobe against the supply, outside make test: signoff sim of the retention bench, then a scan of each run
 drv-curve: venv cells
 	$(VENV)/bin/python scripts/drv_curve.py -j $(JOBS) --csv doc/dense6t_drv_curve.csv --png doc/dense6t_drv_curve.png
+
+# the mismatch stage's samples of dense6t against signoff sim's 40, outside make test (about 15 minutes on 2 cores);
+# writes tests/cases/mismatch/agreement.csv and cost.csv, which test_committed_agreement holds
+.PHONY: mismatch-agreement
+mismatch-agreement: venv cells
+	COASIZE_MISMATCH_AGREEMENT=1 PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -q \
+		tests/test_mismatch.py -k test_agreement_with_signoff_sim

@@ -1,4 +1,5 @@
 import csv
+import hashlib
 import io
 import os
 import re
@@ -84,6 +85,15 @@ UNITS = {"read_snm": "V", "hold_snm": "V", "write_margin": "V", "write_trip_curr
          "static_voltage_noise_margin": "V", "static_current_noise_margin": "uA", "write_trip_voltage": "V",
          "read_current": "uA", "pullup_current": "uA", "leakage": "pA"}
 
+# signoff starts ngspice with these lines in a .spiceinit of its own. Its compatibility mode hs a
+# draws other mismatch than ngspice's own mode (sample 1 at ss and -40 C: a DRV of 0.141 V in it
+# against 0.088 V without, tests/test_retention_second.py), so every mismatch deck runs with them
+# and its log must name the mode.
+SIGNOFF_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+SIGNOFF_MODE = "Compatibility modes selected: hs a"
+
+MISMATCH_PARTS = ("read", "current", "write", "retention")
+
 # the figure of the retention decks, and the table of their bisections beside each cell's steps
 RETENTION_FIGURES = ("drv",)
 BISECTIONS = "drv.csv"
@@ -148,6 +158,56 @@ def models(process, through_lib=False):
     return kit.model_section(process)
 
 
+def _cell_lines(index, name, writes):
+    """The instance of one cell with its sources and forcing, as the forced and write decks drive it."""
+    lines = []
+    if writes:
+        lines += [f"vwrite{index} write{index} 0 0",
+                  f"vthreshold{index} threshold{index} 0 -1",
+                  f"bbl{index} blsource{index} 0 v={{vdd}}-v(write{index})",
+                  f"vbl{index} blsource{index} bl{index} 0"]
+    else:
+        lines += [f"vbl{index} bitline bl{index} 0"]
+    lines += [f"x{index} bl{index} blb{index} wl supply{index} 0 supply{index} 0 {name}",
+              f"vblb{index} vdd blb{index} 0",
+              f"vsupply{index} vdd supply{index} 0",
+              f"eq{index} forceq{index} 0 fractionq 0 {{vdd}}",
+              f"rq{index} forceq{index} x{index}.q {IDLE:g}",
+              f"eqb{index} forceqb{index} 0 fractionqb 0 {{vdd}}",
+              f"rqb{index} forceqb{index} x{index}.qb {IDLE:g}",
+              f".nodeset v(x{index}.q)={{vdd}} v(x{index}.qb)=0"]
+    if writes:
+        hold = f"u(v(threshold{index})-v(write{index}))"
+        lines += [f"bholdq{index} x{index}.q 0 i={HOLD:g}*(v(x{index}.q)-{{vdd}})*{hold}",
+                  f"bholdqb{index} x{index}.qb 0 i={HOLD:g}*v(x{index}.qb)*{hold}"]
+    return lines
+
+
+def _write_commands(indices, vdd):
+    """The write sweeps of the cells, one at a time: coarse, then the window from the last coarse point before the flip."""
+    writing = ["* write from q = 1, which the nodeset and the hold give, with the idle forcing at the stored levels",
+               "alter vfractionq dc=1",
+               "alter vfractionqb dc=0"]
+    for index in indices:
+        cell = f"v(bl{index}) v(x{index}.q) v(x{index}.qb)"
+        writing += [f"* cell {index}, coarse, held on its first two steps",
+                    f"alter vthreshold{index} dc={-(HELD_STEPS - 1.5) * COARSE_STEP:g}",
+                    f"dc vwrite{index} {-HELD_STEPS * COARSE_STEP:g} {vdd:g} {COARSE_STEP:g}",
+                    f"wrdata coarse{index}.txt {cell}",
+                    f"let unflipped = v(x{index}.q) gt v(x{index}.qb)",
+                    f"let last = vecmax(v(write{index}) * unflipped - 10 * (1 - unflipped))",
+                    f"let start = last - {HELD_STEPS * WRITE_STEP:g}",
+                    f"let stop = last + {WINDOW:g}",
+                    f"let threshold = last - {(HELD_STEPS - 1.5) * WRITE_STEP:g}",
+                    f"* cell {index}, the window from the last coarse point before the flip",
+                    f"alter vthreshold{index} dc=$&threshold",
+                    f"dc vwrite{index} $&start $&stop {WRITE_STEP:g}",
+                    f"wrdata window{index}.txt {cell}",
+                    f"alter vthreshold{index} dc=-1",
+                    "destroy all"]
+    return writing
+
+
 PARTS = ("forced", "write", "all")
 
 
@@ -181,25 +241,7 @@ def deck_text(condition, sizings, part="forced", through_lib=False):
               "vfractionq fractionq 0 0",
               "vfractionqb fractionqb 0 0"]
     for index, name in zip(count, names):
-        if writes:
-            lines += [f"vwrite{index} write{index} 0 0",
-                      f"vthreshold{index} threshold{index} 0 -1",
-                      f"bbl{index} blsource{index} 0 v={{vdd}}-v(write{index})",
-                      f"vbl{index} blsource{index} bl{index} 0"]
-        else:
-            lines += [f"vbl{index} bitline bl{index} 0"]
-        lines += [f"x{index} bl{index} blb{index} wl supply{index} 0 supply{index} 0 {name}",
-                  f"vblb{index} vdd blb{index} 0",
-                  f"vsupply{index} vdd supply{index} 0",
-                  f"eq{index} forceq{index} 0 fractionq 0 {{vdd}}",
-                  f"rq{index} forceq{index} x{index}.q {IDLE:g}",
-                  f"eqb{index} forceqb{index} 0 fractionqb 0 {{vdd}}",
-                  f"rqb{index} forceqb{index} x{index}.qb {IDLE:g}",
-                  f".nodeset v(x{index}.q)={{vdd}} v(x{index}.qb)=0"]
-        if writes:
-            hold = f"u(v(threshold{index})-v(write{index}))"
-            lines += [f"bholdq{index} x{index}.q 0 i={HOLD:g}*(v(x{index}.q)-{{vdd}})*{hold}",
-                      f"bholdqb{index} x{index}.qb 0 i={HOLD:g}*v(x{index}.qb)*{hold}"]
+        lines += _cell_lines(index, name, writes)
 
     def alter(resistor, value):
         return [f"alter {resistor}{index} {value:g}" for index in count]
@@ -238,26 +280,7 @@ def deck_text(condition, sizings, part="forced", through_lib=False):
         *alter("rq", IDLE),
         f"alter vwordline dc={vdd:g}",
         ""]
-    writing = ["* write from q = 1, which the nodeset and the hold give, with the idle forcing at the stored levels",
-               "alter vfractionq dc=1",
-               "alter vfractionqb dc=0"]
-    for index in count:
-        cell = f"v(bl{index}) v(x{index}.q) v(x{index}.qb)"
-        writing += [f"* cell {index}, coarse, held on its first two steps",
-                    f"alter vthreshold{index} dc={-(HELD_STEPS - 1.5) * COARSE_STEP:g}",
-                    f"dc vwrite{index} {-HELD_STEPS * COARSE_STEP:g} {vdd:g} {COARSE_STEP:g}",
-                    f"wrdata coarse{index}.txt {cell}",
-                    f"let unflipped = v(x{index}.q) gt v(x{index}.qb)",
-                    f"let last = vecmax(v(write{index}) * unflipped - 10 * (1 - unflipped))",
-                    f"let start = last - {HELD_STEPS * WRITE_STEP:g}",
-                    f"let stop = last + {WINDOW:g}",
-                    f"let threshold = last - {(HELD_STEPS - 1.5) * WRITE_STEP:g}",
-                    f"* cell {index}, the window from the last coarse point before the flip",
-                    f"alter vthreshold{index} dc=$&threshold",
-                    f"dc vwrite{index} $&start $&stop {WRITE_STEP:g}",
-                    f"wrdata window{index}.txt {cell}",
-                    f"alter vthreshold{index} dc=-1",
-                    "destroy all"]
+    writing = _write_commands(count, vdd)
     currents = [
         "* standby leakage in the state q = 1, the mirror of the bench's q = 0",
         f"option {CURRENT_OPTIONS}",
@@ -336,13 +359,147 @@ def retention_deck_text(condition, sizings):
 
 
 def retention_cells(count):
-    """The names by which coasize.retention reaches each cell of a retention deck."""
+    """The names by which coasize.retention reaches each cell of a retention deck, given by their count or indices."""
+    indices = range(count) if isinstance(count, int) else count
     return [retention.Cell(f"vsupply{index}", f"rq{index}", f"rqb{index}", f"v(x{index}.q)", f"v(x{index}.qb)")
-            for index in range(count)]
+            for index in indices]
 
 
 def steps_file(index):
     return f"steps{index}.csv"
+
+
+def mismatch_seed(candidate_seed, condition, first):
+    """The seed of the deck whose samples start at first, from the candidate's seed, the condition and that sample alone."""
+    digest = hashlib.sha256(f"{candidate_seed}:{condition.key}:{first}".encode()).hexdigest()
+    return int(digest[:8], 16) % (2**31 - 1) + 1
+
+
+def mismatch_models(process):
+    """The corner's model files with mismatch on, which the kit's section turns off in its first lines."""
+    lines = models(process)
+    switches = [index for index, line in enumerate(lines) if line.lower().split() == [".param", "mc_mm_switch=0"]]
+    if len(switches) != 1:
+        raise SimulationError(f"the kit's section {process} sets MC_MM_SWITCH=0 {len(switches)} times, not once")
+    lines[switches[0]] = ".param MC_MM_SWITCH=1"
+    return lines
+
+
+def _samples(samples, active):
+    if not 0 < samples <= LARGEST_DECK:
+        raise SimulationError(f"a mismatch deck holds 1 to {LARGEST_DECK} samples, not {samples}")
+    active = list(range(samples) if active is None else active)
+    if not active or len(set(active)) != len(active) or any(not 0 <= index < samples for index in active):
+        raise SimulationError(f"the samples run, {active}, are not distinct samples of the {samples} in the deck")
+    return sorted(active)
+
+
+def mismatch_deck_text(condition, sizing, part, samples, seed, active=None):
+    """One deck of samples instances of one sizing at one condition, each instance a mismatch sample.
+
+    Every instance draws its own mismatch from the seed in the order of the instances, so a deck
+    that runs some of them (active, all by default) still holds the others, parked with every port
+    at 0 V, and each instance keeps its draw. A parked cell is still solved at every point, so
+    parking serves the reruns of a failed deck, not a smaller deck. part is 'read' for the read
+    butterfly, 'current' for the read current, 'write' for the write sweeps, one cell at a time,
+    or 'retention' for hold butterflies that coasize.retention bisects.
+    """
+    if part not in MISMATCH_PARTS:
+        raise SimulationError(f"mismatch deck part {part!r} is not one of {', '.join(MISMATCH_PARTS)}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2**31:
+        raise SimulationError(f"the seed {seed!r} is not a whole number from 1 to 2^31 - 1")
+    active = _samples(samples, active)
+    name = subcircuit(sizing)
+    vdd = condition.vdd
+    options = {"read": f"{ITERATIONS} {FORCED_OPTIONS}", "current": f"{ITERATIONS} {CURRENT_OPTIONS}",
+               "write": ITERATIONS,
+               "retention": " ".join(f"{key}={value:g}" for key, value in retention.OPTIONS.items())}[part]
+    what = {"read": "read butterflies", "current": "read currents", "write": "write sweeps",
+            "retention": "retention"}[part]
+    at = (f"{condition.process} and {condition.temp:g} C" if part == "retention" else
+          f"{condition.process}, {condition.temp:g} C and {vdd:g} V")
+    lines = [f"coasize mismatch {what}, {len(active)} of {samples} samples of {name} at {at}",
+             *mismatch_models(condition.process),
+             f".option seed={seed}",
+             f".temp {condition.temp:g}",
+             *([] if part == "retention" else [f".param vdd={vdd:g}"]),
+             f".option {options}",
+             f".subckt {name} {netlist.CELL_PORTS}", *netlist.device_lines(sizing), ".ends",
+             ""]
+
+    if part == "retention":
+        lines += ["vwordline wl 0 0",
+                  "vfraction fraction 0 0"]
+    else:
+        lines += ["vsupply vdd 0 {vdd}",
+                  "vwordline wl 0 {vdd}",
+                  *([] if part == "write" else ["vbitline bitline 0 {vdd}"]),
+                  "vfractionq fractionq 0 0",
+                  "vfractionqb fractionqb 0 0"]
+    for index in range(samples):
+        if index not in active:
+            lines.append(f"x{index} 0 0 0 0 0 0 0 {name}")
+        elif part == "retention":
+            lines += [f"vsupply{index} supply{index} 0 {retention.HIGHEST / 1000:g}",
+                      f"x{index} supply{index} supply{index} wl supply{index} 0 supply{index} 0 {name}",
+                      f"bforce{index} force{index} 0 v=v(fraction)*v(supply{index})",
+                      f"rq{index} force{index} x{index}.q {retention.FORCING:g}",
+                      f"rqb{index} force{index} x{index}.qb {retention.IDLE:g}"]
+        else:
+            lines += _cell_lines(index, name, part == "write")
+
+    def alter(resistor, value):
+        return [f"alter {resistor}{index} {value:g}" for index in active]
+
+    def cells(*vectors):
+        return " ".join(vector.format(index) for index in active for vector in vectors)
+
+    sweep = f"{FORCED_LOW:g} {FORCED_HIGH:g} {FORCED_STEP:g}"
+    commands = {
+        "read": ["* read bias, q forced",
+                 *alter("rq", FORCING),
+                 f"dc vfractionq {sweep}",
+                 f"wrdata read_q.txt {cells('v(x{}.q)', 'v(x{}.qb)')}",
+                 "destroy all",
+                 "",
+                 "* read bias, qb forced",
+                 *alter("rq", IDLE),
+                 *alter("rqb", FORCING),
+                 f"dc vfractionqb {sweep}",
+                 f"wrdata read_qb.txt {cells('v(x{}.q)', 'v(x{}.qb)')}",
+                 "destroy all"],
+        "current": ["* read current, qb forced to the supply",
+                    "alter vfractionqb dc=1",
+                    *alter("rqb", FORCING),
+                    "op",
+                    f"wrdata read_current.txt {cells('i(vbl{})')}",
+                    "destroy all"],
+        "write": _write_commands(active, vdd),
+        "retention": [],
+    }[part]
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              *([""] if commands else []),
+              *commands,
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_files(part, active):
+    """The output files of a mismatch deck's part for its samples run."""
+    if part == "read":
+        return ["read_q.txt", "read_qb.txt"]
+    if part == "current":
+        return ["read_current.txt"]
+    if part == "write":
+        return [f"{kind}{index}.txt" for index in active for kind in ("coarse", "window")]
+    if part == "retention":
+        return [BISECTIONS, *(steps_file(index) for index in active)]
+    raise SimulationError(f"mismatch deck part {part!r} is not one of {', '.join(MISMATCH_PARTS)}")
 
 
 def _table(path, names, rows):
@@ -367,15 +524,15 @@ def _measure(figures, failures, names, function):
 class WriteDeck:
     """The write sweeps of a deck, read once, and the write margin of each of its candidates."""
 
-    def __init__(self, folder, condition, count):
+    def __init__(self, folder, condition, count, indices=None):
         self.folder = Path(folder)
         self.condition = condition
-        self.sweeps = []
-        for index in range(count):
+        self.sweeps = {}
+        for index in range(count) if indices is None else indices:
             names = [f"v(bl{index})", f"v(x{index}.q)", f"v(x{index}.qb)"]
             coarse = _table(self.folder / f"coarse{index}.txt", names, _coarse_points(condition.vdd))
             window = _table(self.folder / f"window{index}.txt", names, _window_points())
-            self.sweeps.append(([coarse[name] for name in names], [window[name] for name in names]))
+            self.sweeps[index] = ([coarse[name] for name in names], [window[name] for name in names])
 
     def figures(self, index):
         figures, failures = {}, {}
@@ -464,9 +621,11 @@ class Deck:
 class RetentionDeck:
     """The bisections of a finished retention deck, read once, and the DRV of each of its candidates from its steps."""
 
-    def __init__(self, folder, condition, count):
+    def __init__(self, folder, condition, count, indices=None):
         self.folder = Path(folder)
         self.condition = condition
+        cells = list(range(count) if indices is None else indices)
+        count = len(cells)
         path = self.folder / BISECTIONS
         if not path.is_file():
             raise retention.RetentionError(f"{path}: file not found (the retention run did not write it)")
@@ -476,18 +635,18 @@ class RetentionDeck:
                                            f"not {','.join(BISECTION_COLUMNS)}")
         if len(rows) - 1 != count:
             raise retention.RetentionError(f"{path}: {len(rows) - 1} cells where the deck holds {count}")
-        self.bisections = []
-        for index, row in enumerate(rows[1:]):
+        self.bisections = {}
+        for number, (index, row) in enumerate(zip(cells, rows[1:]), start=2):
             if len(row) != len(BISECTION_COLUMNS) or row[0] != str(index):
-                raise retention.RetentionError(f"{path}:{index + 2}: {','.join(row)!r} is not the line of cell {index}")
+                raise retention.RetentionError(f"{path}:{number}: {','.join(row)!r} is not the line of cell {index}")
             drv, reason = row[1], row[2]
             if bool(drv) == bool(reason):
-                raise retention.RetentionError(f"{path}:{index + 2}: a cell has either a DRV or a reason")
+                raise retention.RetentionError(f"{path}:{number}: a cell has either a DRV or a reason")
             try:
                 value = float(drv) if drv else None
             except ValueError:
-                raise retention.RetentionError(f"{path}:{index + 2}: not a number in {drv!r}") from None
-            self.bisections.append((value, reason))
+                raise retention.RetentionError(f"{path}:{number}: not a number in {drv!r}") from None
+            self.bisections[index] = (value, reason)
 
     def figures(self, index):
         """The candidate's DRV in volts, recomputed from its steps, or the reason why it has none."""
@@ -501,6 +660,49 @@ class RetentionDeck:
         if abs(found - drv) > 1e-9:
             return {}, {"drv": f"the steps give a DRV of {found:.3f} V, the bisection {drv:.3f} V"}
         return {"drv": found}, {}
+
+
+class MismatchDeck:
+    """The outputs of a finished mismatch deck, read once, and the figure of each sample run in it.
+
+    A missing or garbled output raises, which fails every sample of the deck.
+    """
+
+    def __init__(self, folder, condition, part, active):
+        self.folder = Path(folder)
+        self.condition = condition
+        self.part = part
+        self.active = list(active)
+        if part == "read":
+            names = [name for index in self.active for name in (f"v(x{index}.q)", f"v(x{index}.qb)")]
+            self.read_q = _table(self.folder / "read_q.txt", names, _forced_points())
+            self.read_qb = _table(self.folder / "read_qb.txt", names, _forced_points())
+        elif part == "current":
+            self.current = _table(self.folder / "read_current.txt", [f"i(vbl{index})" for index in self.active], 1)
+        elif part == "write":
+            self.deck = WriteDeck(self.folder, condition, 0, self.active)
+        elif part == "retention":
+            self.deck = RetentionDeck(self.folder, condition, 0, self.active)
+        else:
+            raise SimulationError(f"mismatch deck part {part!r} is not one of {', '.join(MISMATCH_PARTS)}")
+
+    def value(self, index):
+        """The sample's figure in the benches' unit and an empty reason, or None and the reason why it has none."""
+        if index not in self.active:
+            raise SimulationError(f"sample {index} did not run in {self.folder}")
+        if self.part == "read":
+            q, qb = f"v(x{index}.q)", f"v(x{index}.qb)"
+            try:
+                return butterfly.square(self.read_q[q], self.read_q[qb], self.read_qb[qb], self.read_qb[q]), ""
+            except butterfly.ButterflyError as error:
+                return None, f"read_snm: {error}"
+        if self.part == "current":
+            return float(self.current[f"i(vbl{index})"][0]) * 1e6, ""
+        figures, failures = self.deck.figures(index)
+        if failures:
+            return None, "; ".join(f"{name}: {reason}" for name, reason in failures.items())
+        ((_, value),) = figures.items()
+        return value, ""
 
 
 def _ngspice():
@@ -602,18 +804,18 @@ def run_retention(folder, text):
     reused = _reused_or_ready(folder, text, [folder / BISECTIONS, *folder.glob("steps*.csv")])
     if reused:
         return reused
-    count = len(re.findall(r"^vsupply\d+ ", text, flags=re.MULTILINE))
+    indices = [int(found) for found in re.findall(r"^vsupply(\d+) ", text, flags=re.MULTILINE)]
     session = retention.Session(folder)
     try:
         with session:
-            results = retention.measure(session, retention_cells(count))
+            results = retention.measure(session, retention_cells(indices))
     except (SimulationError, retention.RetentionError) as error:
         return {"status": "failed", "message": str(error), "cpu": session.cpu, "reused": False}
 
     table = io.StringIO()
     writer = csv.writer(table, lineterminator="\n")
     writer.writerow(BISECTION_COLUMNS)
-    for index, (steps, drv) in enumerate(results):
+    for index, (steps, drv) in zip(indices, results):
         retention.write_steps(folder / steps_file(index), steps)
         if isinstance(drv, retention.RetentionError):
             writer.writerow((index, "", str(drv)))
@@ -622,6 +824,49 @@ def run_retention(folder, text):
     (folder / BISECTIONS).write_text(table.getvalue())
     done.write_text(f"{session.cpu:.3f} CPU seconds\n")
     return {"status": "done", "message": "", "cpu": session.cpu, "reused": False}
+
+
+def check_mode(folder, log="run.log"):
+    """Raises unless the run's log names signoff's compatibility mode, which a deck without it would not draw."""
+    path = Path(folder) / log
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    if SIGNOFF_MODE not in text:
+        raise SimulationError(f"{path}: ngspice did not report '{SIGNOFF_MODE}', so it drew its mismatch unlike "
+                              f"signoff")
+
+
+def run_mismatch_deck(folder, text, part, active):
+    """Runs one mismatch deck in signoff's mode, or reuses its finished run, and returns what happened, as run_deck.
+
+    A run whose log does not name the mode raises SimulationError, since every deck would run so.
+    """
+    folder = Path(folder)
+    done = folder / "done.txt"
+    if done.is_file() and (folder / "run.sp").is_file() and (folder / "run.sp").read_text() == text:
+        check_mode(folder)
+    outputs = [folder / name for name in mismatch_files(part, active)]
+    if part == "retention":
+        outputs += list(folder.glob("steps*.csv"))
+    reused = _reused_or_ready(folder, text, outputs)
+    if reused:
+        return reused
+    (folder / ".spiceinit").write_text("\n".join(SIGNOFF_INIT) + "\n")
+
+    if part == "retention":
+        # the deck is in place without its outputs, so run_retention runs it
+        result = run_retention(folder, text)
+    else:
+        code, log, cpu = ngspice(folder)
+        message = failure(code, log, folder, mismatch_files(part, active))
+        result = {"status": "failed" if message else "done", "message": message, "cpu": cpu, "reused": False}
+    if result["status"] == "done":
+        try:
+            check_mode(folder)
+        except SimulationError:
+            done.unlink(missing_ok=True)
+            raise
+        done.write_text(f"{result['cpu']:.3f} CPU seconds\n")
+    return result
 
 
 def stop_all():

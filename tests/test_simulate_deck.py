@@ -353,3 +353,73 @@ def test_retention_deck_refuses_a_missing_or_garbled_table(tmp_path, rows, messa
         (folder / simulate.BISECTIONS).write_text("\n".join(rows) + "\n")
     with pytest.raises(retention.RetentionError, match=message):
         simulate.RetentionDeck(folder, CONDITION, 2)
+
+
+def test_retention_deck_reads_the_cells_it_names(tmp_path):
+    folder = bisected_folder(tmp_path / "deck", ["3,0.084,", "7,0.392,"], [])
+    retention.write_steps(folder / simulate.steps_file(3), held_steps(84))
+    retention.write_steps(folder / simulate.steps_file(7), held_steps(392))
+    deck = simulate.RetentionDeck(folder, CONDITION, 0, [3, 7])
+    assert deck.figures(3) == ({"drv": pytest.approx(0.084)}, {})
+    assert deck.figures(7) == ({"drv": pytest.approx(0.392)}, {})
+    with pytest.raises(retention.RetentionError, match="is not the line of cell 2"):
+        simulate.RetentionDeck(folder, CONDITION, 0, [2, 7])
+
+
+def test_write_deck_reads_the_cells_it_names(tmp_path):
+    write_sweeps(tmp_path, coarse_flip=0.80, window_flip=0.785)
+    for name in ("coarse0.txt", "window0.txt"):
+        text = (tmp_path / name).read_text().replace("v(bl0) v(x0.q) v(x0.qb)", "v(bl5) v(x5.q) v(x5.qb)")
+        (tmp_path / name.replace("0", "5")).write_text(text)
+        (tmp_path / name).unlink()
+    assert simulate.WriteDeck(tmp_path, CONDITION, 0, [5]).figures(5) == ({"write_margin": pytest.approx(0.785)}, {})
+    with pytest.raises(VectorFileError, match="coarse0.txt: file not found"):
+        simulate.WriteDeck(tmp_path, CONDITION, 1)
+
+
+def current_folder(folder, indices, values):
+    folder.mkdir()
+    (folder / "read_current.txt").write_text(
+        " ".join(["scale", *(f"i(vbl{index})" for index in indices)]) + "\n" +
+        " ".join(["0", *values]) + "\n")
+    return folder
+
+
+def test_mismatch_deck_gives_each_sample_its_read_current_in_uA(tmp_path):
+    deck = simulate.MismatchDeck(current_folder(tmp_path / "deck", [2, 4], ["1.25e-4", "1.5e-4"]), CONDITION,
+                                 "current", [2, 4])
+    assert deck.value(2) == (pytest.approx(125.0), "")
+    assert deck.value(4) == (pytest.approx(150.0), "")
+    with pytest.raises(simulate.SimulationError, match="sample 3 did not run"):
+        deck.value(3)
+
+
+@pytest.mark.parametrize("indices, values, message", [
+    ([2], ["1.25e-4"], "columns are"),
+    ([2, 4], ["1.25e-4", "1.5o-4"], "not a number"),
+    ([2, 4], ["1.25e-4"], "fields where the header has 3"),
+])
+def test_mismatch_deck_refuses_a_garbled_output(tmp_path, indices, values, message):
+    folder = current_folder(tmp_path / "deck", indices, values)
+    with pytest.raises(VectorFileError, match=message):
+        simulate.MismatchDeck(folder, CONDITION, "current", [2, 4])
+
+
+def test_mismatch_deck_refuses_an_unknown_part(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="'forced' is not one of"):
+        simulate.MismatchDeck(tmp_path, CONDITION, "forced", [0])
+
+
+def test_mismatch_models_turn_mismatch_on_once():
+    lines = simulate.mismatch_models("sf")
+    assert lines[0] == ".param MC_MM_SWITCH=1"
+    assert [line for line in lines if "MC_MM_SWITCH" in line] == [".param MC_MM_SWITCH=1"]
+    assert lines[1:] == simulate.models("sf")[1:]
+
+
+@pytest.mark.parametrize("section", [[".include nokit.spice"],
+                                     [".param MC_MM_SWITCH=0", ".param mc_mm_switch=0", ".include nokit.spice"]])
+def test_mismatch_models_refuse_a_section_without_one_switch(monkeypatch, section):
+    monkeypatch.setattr(simulate, "models", lambda process: list(section))
+    with pytest.raises(simulate.SimulationError, match=f"sets MC_MM_SWITCH=0 {len(section) - 1} times, not once"):
+        simulate.mismatch_models("sf")

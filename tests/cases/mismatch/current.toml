@@ -1,0 +1,11 @@
+# the dense6t sizing against tests/cases/mismatch/current.limits.toml alone
+name = "dense6t_current"
+seed = 1
+area_limit_um2 = 8
+specification = ["tests/cases/mismatch/current.limits.toml"]
+stages = ["nominal"]
+
+[[candidate]]
+pullup_width = 0.42
+access_width = 0.56
+pulldown_width = 1.12
