@@ -17,11 +17,13 @@ PARTS = {
     "retention.drv": "retention",
 }
 
-# Samples in one deck of each part, the cheapest of tests/cases/mismatch/deck_sizes.csv for 40
-# samples of dense6t. A read deck of 40 cost 2.2 times as much as five of 8, since every cell is
-# solved at every point of the others' sweeps. A deck draws its samples from one seed in the order
-# of its instances, so a change of size redraws them.
-DECK = {"read": 8, "current": 40, "write": 2, "retention": 2}
+# Samples in one deck of each part, from the CPU seconds of 40 samples of dense6t in
+# tests/cases/mismatch/deck_sizes.csv. A read deck of 40 cost twice as much as five of 8, since
+# every cell is solved at every point of the others' sweeps, while read decks of 4 to 16 came
+# within the noise of each other. Retention decks of one cost the same as decks of two within the
+# noise, and keep each sample's bisection apart from the others', as signoff runs it. A deck
+# draws its samples from one seed in the order of its instances, so a change of size redraws them.
+DECK = {"read": 8, "current": 40, "write": 2, "retention": 1}
 
 STATISTICS = (None, "3sigma")
 
