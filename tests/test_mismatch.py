@@ -537,6 +537,8 @@ COST_COLUMNS = ("row", "figure", "conditions", "samples", "deck_size", "decks", 
 
 SIGNOFF_BENCH = {"butterfly.read_snm": ("butterfly", "post.log", "read_snm"),
                  "retention.drv": ("retention", "command.log", "drv")}
+SAME_DRAW_BENCH = {**SIGNOFF_BENCH, "write.write_margin": ("write", "post.log", "write_margin"),
+                   "currents.read_current": ("currents", "run.log", "read_current")}
 SAMPLE_FOLDER = re.compile(r"^(\w+)_temp_(-?[0-9.]+)_sample_(\d+)$")
 
 
@@ -579,7 +581,7 @@ def test_agreement_of_garbled_figures_fails(ours, theirs):
 
 def signoff_samples(folder, figure):
     """signoff sim's figure of each sample run, by (corner, temp), or None for a run that printed none."""
-    bench, log, name = SIGNOFF_BENCH[figure]
+    bench, log, name = SAME_DRAW_BENCH[figure]
     found = {}
     runs = Path(folder) / "spec" / bench
     for run in sorted(runs.iterdir()) if runs.is_dir() else []:
@@ -612,10 +614,10 @@ def test_signoff_samples_of_an_empty_run_fail(tmp_path):
         signoff_samples(tmp_path, "retention.drv")
 
 
-def run_signoff(bench, conditions):
+def run_signoff(bench, conditions, samples=40):
     corners = sorted({condition.corner for condition in conditions})
     temps = sorted({condition.temp for condition in conditions})
-    command = ["signoff", "sim", "signoff/dense6t.toml", bench, "--schematic", "--samples", "40",
+    command = ["signoff", "sim", "signoff/dense6t.toml", bench, "--schematic", "--samples", str(samples),
                "--corner", ",".join(corners), "--at", "temp=" + ",".join(f"{temp:g}" for temp in temps), "-j", "2"]
     environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -760,3 +762,68 @@ def test_committed_cost_names_every_row():
     for line, row in zip(lines, plans):
         assert int(line["samples"]) == row.samples and int(line["deck_size"]) == mismatch.DECK[row.part]
         assert float(line["cpu_seconds"]) > 0
+
+
+# A deck of one instance seeded N draws signoff's sample N of the schematic, since both draw the
+# cell's six devices in the same order after the same model files. Each part's deck is held to the
+# bench's figure of the same draw: read SNM on the forced sweep's coarser steps within 0.5 mV, as
+# the nominal decks, the write margin within 0.5 mV, the read current within 0.1% and the DRV
+# within 1 mV.
+SAME_DRAW = {
+    "butterfly.read_snm": (SF_HOT, 5e-4, False),
+    "write.write_margin": (FS_HOT, 5e-4, False),
+    "currents.read_current": (SS_HOT, 1e-3, True),
+    "retention.drv": (FS_HOT, 1e-3, False),
+}
+SAME_DRAW_SAMPLES = 3
+
+
+def matches(ours, theirs, tolerance, relative):
+    """Whether two figures of one draw agree, within tolerance in the figure's unit or relative to signoff's."""
+    if ours is None or theirs is None or not (math.isfinite(ours) and math.isfinite(theirs)):
+        raise mismatch.MismatchError(f"{ours!r} against {theirs!r}: a figure is missing")
+    return abs(ours - theirs) <= tolerance * (abs(theirs) if relative else 1)
+
+
+@pytest.mark.parametrize("ours, theirs, tolerance, relative, expected", [
+    (0.3004, 0.3, 5e-4, False, True), (0.3006, 0.3, 5e-4, False, False),
+    (0.3, 0.3004, 5e-4, False, True), (0.3, 0.3006, 5e-4, False, False),
+    (100.09, 100.0, 1e-3, True, True), (100.11, 100.0, 1e-3, True, False),
+    (100.0, 100.09, 1e-3, True, True), (100.0, 100.11, 1e-3, True, False),
+])
+def test_same_draw_limits_in_both_orders(ours, theirs, tolerance, relative, expected):
+    assert matches(ours, theirs, tolerance, relative) is expected
+
+
+@pytest.mark.parametrize("ours, theirs", [(None, 0.3), (0.3, None), (float("nan"), 0.3)])
+def test_same_draw_without_a_figure_fails(ours, theirs):
+    with pytest.raises(mismatch.MismatchError, match="a figure is missing"):
+        matches(ours, theirs, 5e-4, False)
+
+
+@pytest.fixture(scope="module")
+def signoff_draws():
+    found = {}
+    for figure, (condition, _, _) in SAME_DRAW.items():
+        bench = SAME_DRAW_BENCH[figure][0]
+        _, _, folder = run_signoff(bench, [condition], SAME_DRAW_SAMPLES)
+        found[figure] = signoff_samples(folder, figure)[(condition.corner, condition.temp)]
+    return found
+
+
+@pytest.mark.parametrize("figure", list(SAME_DRAW))
+def test_one_sample_decks_draw_signoffs_samples(tmp_path, signoff_draws, figure):
+    condition, tolerance, relative = SAME_DRAW[figure]
+    part = mismatch.PARTS[figure]
+    wrong = []
+    for seed in range(1, SAME_DRAW_SAMPLES + 1):
+        folder = tmp_path / str(seed)
+        text = simulate.mismatch_deck_text(condition, DENSE6T, part, 1, seed)
+        result = simulate.run_mismatch_deck(folder, text, part, [0])
+        assert result["status"] == "done", result["message"]
+        ours, reason = simulate.MismatchDeck(folder, condition, part, [0]).value(0)
+        assert reason == ""
+        theirs = signoff_draws[figure][seed]
+        if not matches(ours, theirs, tolerance, relative):
+            wrong.append(f"sample {seed}: {ours:.6g} against signoff's {theirs:.6g}")
+    assert not wrong, "; ".join(wrong)
