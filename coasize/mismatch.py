@@ -82,7 +82,10 @@ def plan(sweep):
 
 @dataclass(frozen=True)
 class Sample:
-    """One sample's figure at one condition, or the reason why it has none."""
+    """One sample's figure at one condition, or the reason why it has none.
+
+    index counts the candidate's samples at the condition from 0. It is the sweep's own draw, not
+    signoff's sample of that number."""
 
     condition: simulate.Condition
     index: int
@@ -170,9 +173,6 @@ class Row:
     def marginal(self):
         """A row that passes by less than the spread between draws."""
         return self.status == "met" and self.margin < self.spread
-
-    def values(self):
-        return {condition: [sample.value for sample in samples] for condition, samples in self.samples.items()}
 
 
 def judge(plan, samples, cpu=0.0):
@@ -333,14 +333,21 @@ class Screening:
         return [name for name, row in self.rows.items() if row.marginal]
 
 
-def screen(candidate, sweep, folder, workers=1, submit=None):
-    """Screens one candidate over every row with samples and returns its Screening.
+def screen(candidate, sweep, folder, workers=1, submit=None, rows=None):
+    """Screens one candidate over every row with samples, or over the rows named, and returns its Screening.
 
     The decks run in folder, by a pool of workers threads, or through submit(function,
-    *arguments), which returns a future (a dask client's submit with pure=False, for one). A row
-    of read_snm_mismatch and one of read_snm_3sigma at the same conditions share their samples.
+    *arguments), which returns a future (a dask client's submit with pure=False, for one). Rows
+    at the same conditions with the same figure share their samples, as read_snm_mismatch and
+    read_snm_3sigma do, and a later call in the same folder reuses the finished decks.
     """
     plans = plan(sweep)
+    if rows is not None:
+        unknown = sorted(set(rows) - {found.row for found in plans})
+        if unknown:
+            raise MismatchError(f"the mismatch stage screens no row {', '.join(unknown)}; its rows are "
+                                f"{', '.join(found.row for found in plans)}")
+        plans = [found for found in plans if found.row in rows]
     candidate_seed = sweeps.seed(sweep.seed, candidate)
     wanted = {}
     for row in plans:

@@ -510,6 +510,14 @@ def test_screening_of_one_row_runs_and_reuses_its_decks(tmp_path):
     assert again.rows["read_current_mismatch"].cpu == 0
 
 
+def test_screening_of_the_rows_named(tmp_path):
+    found = dense6t_sweep()
+    screening = mismatch.screen(found.candidates[0], found, tmp_path, rows=["read_current_mismatch"])
+    assert list(screening.rows) == ["read_current_mismatch"] and screening.decks == 1
+    with pytest.raises(mismatch.MismatchError, match="screens no row read_snm; its rows are read_snm_mismatch, drv"):
+        mismatch.screen(found.candidates[0], found, tmp_path, rows=["read_current_mismatch", "read_snm"])
+
+
 def test_a_reused_deck_whose_log_lacks_the_mode_fails(tmp_path):
     found = sweep.read(CASES / "current.toml", ROOT)
     mismatch.screen(found.candidates[0], found, tmp_path, workers=1)
