@@ -847,7 +847,7 @@ def screen_sets(sweep, orders, kept, folder, workers, scheduler=None, out=None):
                     break
                 if key not in screenings:
                     print(f"sweep {sweep.name}: mismatch stage, {name} set, {key}", file=out, flush=True)
-                    screenings[key] = mismatch.screen(candidates[key], sweep, folder / key, workers, submit)
+                    screenings[key] = _screen(mismatch, candidates[key], sweep, folder / key, workers, submit)
                     print(f"sweep {sweep.name}: {key} {screenings[key].status}, "
                           f"{sum(screenings[key].cpu.values()):.1f} CPU s", file=out, flush=True)
                 if screenings[key].status == "met":
@@ -856,6 +856,27 @@ def screen_sets(sweep, orders, kept, folder, workers, scheduler=None, out=None):
         if close:
             close()
     return screenings
+
+
+def _screen(mismatch, candidate, sweep, folder, workers, submit):
+    """One candidate's Screening, the rows of the mismatch stage first and those of the drv stage only when the
+    others are met, since the DRV over its samples costs about 98% of a screening (README, Sweep). A candidate that
+    misses a cheap row leaves every set, so the rows it did not reach are never reported."""
+    plans = mismatch.plan(sweep)
+    cheap = [found.row for found in plans if found.row not in STAGE_ROWS["drv"]]
+    costly = [found.row for found in plans if found.row in STAGE_ROWS["drv"]]
+    first = mismatch.screen(candidate, sweep, folder, workers, submit, rows=cheap) if cheap else None
+    if first is not None and (first.status != "met" or not costly):
+        return first
+    second = mismatch.screen(candidate, sweep, folder, workers, submit, rows=costly)
+    if first is None:
+        return second
+    first.rows.update(second.rows)
+    first.measurements.update(second.measurements)
+    first.cpu.update(second.cpu)
+    first.decks += second.decks
+    first.reruns += second.reruns
+    return first
 
 
 def screens_of(screenings, specification):
@@ -870,7 +891,7 @@ def screens_of(screenings, specification):
                 rows[name] = select.screen(specification, name, None, "", None, None, None,
                                            reason="; ".join(row.reasons[:3]))
                 continue
-            values = row.values()[row.condition]
+            values = [sample.value for sample in row.samples[row.condition]]
             sample = row.index if row.plan.statistic is None else None
             rows[name] = select.screen(specification, name, row.judged, row.condition.corner, row.condition.temp,
                                        sample, row.spread, values)
@@ -924,8 +945,8 @@ def _report(sweep, summary, folder, out):
         figures = ", ".join(f"{figure} {seconds:.1f}" for figure, seconds in summary["mismatch_cpu_by_figure"].items())
         print(f"mismatch: {summary['mismatch_candidates']} candidates screened in set order, "
               f"{summary['mismatch_met']} meet every row with samples, {summary['mismatch_decks']} decks of which "
-              f"{summary['mismatch_reruns']} reruns, {summary['mismatch_cpu_seconds']:.1f} CPU s ({figures}), "
-              f"wall {summary['mismatch_wall_seconds']:.1f} s", file=out)
+              f"{summary['mismatch_reruns']} reruns, {summary['mismatch_cpu_seconds']:.1f} CPU s in the decks run "
+              f"now ({figures}), wall {summary['mismatch_wall_seconds']:.1f} s", file=out)
         for name, members in summary["sets"].items():
             print(f"set {name}: {', '.join(members) if members else 'empty'}", file=out)
         print(f"wrote {folder / 'candidates.csv'}, {folder / 'dropped.csv'} and {folder / 'sets.md'}", file=out)
