@@ -888,8 +888,9 @@ def screens_of(screenings, specification):
         rows = {}
         for name, row in screening.rows.items():
             if row.status == "failed":
-                rows[name] = select.screen(specification, name, None, "", None, None, None,
-                                           reason="; ".join(row.reasons[:3]))
+                lost = next(sample for samples in row.samples.values() for sample in samples if sample.failed)
+                rows[name] = select.screen(specification, name, None, lost.condition.corner, lost.condition.temp,
+                                           lost.index, None, reason="; ".join(row.reasons[:3]))
                 continue
             values = [sample.value for sample in row.samples[row.condition]]
             sample = row.index if row.plan.statistic is None else None
