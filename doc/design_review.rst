@@ -147,7 +147,7 @@ The plan was reviewed again after the dense cell landed (findings S1 to S5). Par
      - The default sweep, priced from the measured cost of a butterfly, needs at least 71 minutes on 8 cores, mostly in a retention stage that the plan had priced at a tenth of its cost, against a goal of 10 minutes.
      - high
      - Stages are counted in CPU seconds from the runs. DRV is found by bisection on the supply, the nominal stage computes it for every survivor, and the mismatch stage runs in set order and lists the survivors it did not reach as not screened.
-     - The nominal stage counts the CPU seconds of its decks from the runs and prints them. Its run of the default sweep at commit ba2a573 took 160.6 s of wall time on 8 cores and 1163.7 CPU seconds for 100 candidates at 45 conditions (README, Sweep, Cost). With the nominal DRV, the run at commit 15ac638 took 205.9 s of wall time on 8 cores and 1300.1 CPU seconds, 285.0 of them in the DRV decks. The mismatch stage (issue 11) is not built, so the whole sweep is not timed against the 10-minute goal yet.
+     - The nominal stage counts the CPU seconds of its decks from the runs and prints them. Its run of the default sweep at commit ba2a573 took 160.6 s of wall time on 8 cores and 1163.7 CPU seconds for 100 candidates at 45 conditions (README, Sweep, Cost). With the nominal DRV, the run at commit 15ac638 took 205.9 s of wall time on 8 cores and 1300.1 CPU seconds, 285.0 of them in the DRV decks. With every stage, the run at commit 246d771 reused those decks and took 17 min 59 s, 1060.7 s of it in the mismatch stage, which screened 12 candidates in 8069.4 CPU seconds, 97% of them in the DRV over 40 samples. From scratch the sweep takes about 21 minutes on 8 cores, twice the goal, and the DRV over samples is the cost to cut (README, Sweep, Cost).
    * - S2
      - A DRV run on a 10 mV grid with 1 mV refinement costs about 16 s, so the 320 drv runs of one design take about 84 CPU minutes and break the CI budget.
      - high
@@ -157,12 +157,12 @@ The plan was reviewed again after the dense cell landed (findings S1 to S5). Par
      - The retention stage was ordered by a nominal DRV that no stage computed, its second method compared instances of one deck with signoff's samples as if they were the same draws, and seeds tied to the deck index redrew every later candidate when an axis grew.
      - high
      - The nominal stage writes DRV at the eight conditions of the drv row. The mismatch stage is compared with signoff by the mean and sigma over 40 samples. Each candidate's seed comes from the sweep's seed and its sizing.
-     - Seeds: ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py, which add candidates to the cell ratio and flavour axes of a small sweep and compare every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute, whichever is larger. The nominal DRV: the sweep writes a drv column at the eight conditions of the drv row, and test_dense6t_drv_meets_signoff_sim_at_every_condition_of_the_row in tests/test_sweep_drv.py holds the dense6t sizing's figures equal to ``signoff sim signoff/dense6t.toml retention --schematic --samples 0`` at all eight (README, Sweep, DRV). The mean and sigma comparison (issue 11) is not built.
+     - Seeds: ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py, which add candidates to the cell ratio and flavour axes of a small sweep and compare every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute, whichever is larger. The nominal DRV: the sweep writes a drv column at the eight conditions of the drv row, and test_dense6t_drv_meets_signoff_sim_at_every_condition_of_the_row in tests/test_sweep_drv.py holds the dense6t sizing's figures equal to ``signoff sim signoff/dense6t.toml retention --schematic --samples 0`` at all eight (README, Sweep, DRV). The mean and sigma comparison: ``make mismatch-agreement`` at commit f434720 held the sweep's 40 samples of dense6t against signoff's 40 of ``signoff sim --schematic``, read SNM at sf and ff, 125 C, and DRV at all eight conditions, each within 10 mV on the mean and 30% on sigma (tests/cases/mismatch/agreement.csv, README, Sweep, Mismatch stage). It runs outside CI, and tests/test_mismatch.py holds the committed result and one sample of each row against signoff's sample of the same seed.
    * - S4
      - The three-sigma read SNM row and the mismatch rows of write margin and read current were to live in the configuration, which the sweep does not read, so a faulted sizing under a new seed passed the sweep and failed sign-off.
      - medium
      - The project's own rows live in a file of their own that the configuration includes beside the locked file and the sweep reads. Set members that pass a sample row by less than the spread between draws are marked as marginal.
-     - signoff/dense6t.rows.toml holds read_snm_3sigma, write_margin_mismatch and read_current_mismatch, and ``signoff run signoff/dense6t.toml`` judges them (see README, Sign-off). sweeps/default.toml names both files, and ``test_binding_rows_are_those_of_the_signoff_configuration`` and ``test_every_binding_row_has_a_stage_or_is_signoff_only`` in tests/test_sweep_file.py hold the sweep's rows against the configuration's binding rows. The mismatch stage that screens the sample rows, and its marginal marks, come with issue 11.
+     - signoff/dense6t.rows.toml holds read_snm_3sigma, write_margin_mismatch and read_current_mismatch, and ``signoff run signoff/dense6t.toml`` judges them (see README, Sign-off). sweeps/default.toml names both files, and ``test_binding_rows_are_those_of_the_signoff_configuration`` and ``test_every_binding_row_has_a_stage_or_is_signoff_only`` in tests/test_sweep_file.py hold the sweep's rows against the configuration's binding rows. The mismatch stage screens the sample rows of these files in set order, and sets.md marks a member that meets a row by less than the spread between draws as marginal, the spread being the sample sigma for a row of every sample and the standard error of mean less three sigma for a 3sigma row (README, Sweep, Mismatch stage). tests/test_select.py holds the status of a value just inside and just outside the spread.
    * - S5
      - With many candidates in one DC analysis, one candidate that does not converge stops the analysis and fails the whole deck, so a different cell can be chosen with "failed deck" as the only trace.
      - medium

@@ -52,7 +52,7 @@ On a fresh machine, from the repository's root:
 | `make cells` | makes `.venv`, then for each cells/DESIGN/sizing.toml writes the schematics beside it and the layouts into build/gds and build/lef |
 | `make test` | `make venv`, the unit tests, `make cells` and `make signoff`, in that order |
 
-`make sweep` is the main job. The sweep runs its nominal stage, which includes the DRV without mismatch. Its mismatch stage, the DRV over samples among it, the selection into sets, the tile and the retention design are not built yet, and signoff/pending lists each open item.
+`make sweep` is the main job. The sweep runs its nominal stage, which includes the DRV without mismatch, sorts the survivors into a dense and a fast set, and screens the set members over every row with samples. The tile and the retention design are not built yet, and signoff/pending lists each open item.
 
 | Target | What it does |
 |---|---|
@@ -85,8 +85,9 @@ A sweep file names the specification, the axes of the candidates and the area li
 | seed | seed of the sweep, from which each candidate's seed comes | 1 |
 | area_limit_um2 | the user's limit on the drawn bitcell area | 8 |
 | specification | the files whose rows and corners the sweep reads | signoff/dense6t.limits.toml, signoff/dense6t.rows.toml |
-| stages | the stages to run, of nominal, mismatch and drv | nominal |
+| stages | the stages to run: nominal alone, or nominal, mismatch and drv together | all three |
 | deck_size | candidates in one deck of forced sweeps, 1 to 64 | 16 |
+| set_size | members that each set wants to meet every row with samples, 1 or more | 5 |
 | [axes] pullup_width | WPU, um | 0.42, 0.50, 0.63, 0.84 |
 | [axes] cell_ratio | CR | 1.2 to 2.4 in steps of 0.2 |
 | [axes] pullup_ratio | PR | 0.6, 0.75, 0.9 |
@@ -96,7 +97,7 @@ A sweep file names the specification, the axes of the candidates and the area li
 | [[condition]] | corner and temp, in place of the specification's conditions | none |
 | [study] supplies | supplies below the corners' own, measured at every condition and judged against nothing, in steps of 10 mV like every supply | 1.2, 1.4 V |
 
-WPG = WPU / PR and WPD = CR x WPG are each rounded to the nearest point of the 5 nm grid, a value halfway between two points going to the upper one, and WPD is taken from the rounded WPG. A candidate with a width off the grid or under its device's least width (0.42 um for pfet_01v8, nfet_01v8 and nfet_01v8_lvt, whose smallest model bin starts there) is refused with its reason, never clipped. A missing or garbled sweep file or specification file, an unknown key or a stage that is not built stops the sweep with exit code 2 and a message naming the key or the file, before any simulation.
+WPG = WPU / PR and WPD = CR x WPG are each rounded to the nearest point of the 5 nm grid, a value halfway between two points going to the upper one, and WPD is taken from the rounded WPG. A candidate with a width off the grid or under its device's least width (0.42 um for pfet_01v8, nfet_01v8 and nfet_01v8_lvt, whose smallest model bin starts there) is refused with its reason, never clipped. A missing or garbled sweep file or specification file, an unknown key or a list of stages that leaves out nominal or runs mismatch without drv stops the sweep with exit code 2 and a message naming the key or the file, before any simulation.
 
 Each candidate is drawn by the layout generator in memory, and the bounding box of its bitcell is its area. Candidates over the area limit, and those that the generator refuses, are dropped before any simulation and listed with the reason in runs/NAME/dropped.csv. The sweep runs at every corner and temperature at which a row without samples measures one of its figures or the drv row runs, which for the dense6t specification are the five corners at -40, 27 and 125 C.
 
@@ -151,6 +152,34 @@ signoff starts ngspice with a .spiceinit of its own, which selects the compatibi
 
 A lower end of 50 mV was too high for cells with an lvt pull-down at ss and -40 C. Two such cells held at 50 mV, and a scan on 1 mV steps put their DRV at 42 mV and 44 mV, the same with gmin, abstol and the idle resistance lowered tenfold, so the lower end moved to 20 mV. test_lvt_pulldown_at_ss_and_cold_has_a_drv in tests/test_sweep_ci.py holds one of them at 42 mV.
 
+### Selection
+
+After the nominal stage the worst value of each nominal row over its corners and temperatures is held against the row's limit. The study supplies never count. A candidate that failed a figure that a row needs, has no line at one of the row's conditions or misses a limit is dropped, and runs/NAME/sets.md counts it under the first row of the specification that dropped it. The survivors are sorted into two sets by the slides' criteria (section "Sorting cells by the HD and HP criteria").
+
+| Set | Order |
+|---|---|
+| dense | least drawn area, then least WPU, then least WPD + WPG, then the subcircuit name |
+| fast | least WPU, then greatest worst-case read current, then the subcircuit name |
+
+The slides sort HD cells by the least WPD + WPG at the least WPU. That sum stands for the area, which the generator draws here, so the drawn area comes first. The generator draws the flavour mixes of one sizing at the same area, and then the name puts lvt before svt. The slides give a weighted criterion for the hardened set alone, so sets.md prints none beside these two. The selection needs every condition of each row, so a sweep that runs fewer conditions (sweeps/ci.toml) drops every candidate for a missing line, and sets.md says so.
+
+### Mismatch stage
+
+The mismatch and drv stages screen the set members in set order, one candidate at a time, until each set holds set_size members that meet every binding row with samples, or its order runs out. A candidate in both sets is screened once. Each candidate runs the rows of the mismatch stage first and the drv row over its 40 samples at its 8 conditions only when it meets them, since the DRV costs about 98% of a screening. The rows, their conditions, sample counts and statistics are read from the specification as sign-off binds them.
+
+| Row | Samples | Deck | CPU s for dense6t |
+|---|---|---|---|
+| read_snm_mismatch and read_snm_3sigma, which share their samples | 40 at sf and at ff, 125 C | 8 instances | 9.3 |
+| write_margin_mismatch | 40 at fs, 125 C | 2 instances | 9.8 |
+| read_current_mismatch | 40 at ss, 125 C | 40 instances | 0.6 |
+| drv | 40 at ss, ff, sf and fs, -40 and 125 C | 1 instance, bisected by coasize.retention | 779.8 |
+
+The CPU seconds are those of one screening of dense6t on 2 workers at commit f434720 (tests/cases/mismatch/cost.csv). Each sample is an instance of the candidate's subcircuit with mismatch switched on before the model files. A deck's seed comes from the candidate's seed, the condition and the number of its first sample, never from a deck index, so the deck sizes above fix the draw. The decks run with signoff's .spiceinit (the compatibility mode hs a and one thread), and a log without that mode stops the screening, since the two modes draw different mismatch. A deck of one instance seeded N draws exactly the sample N of `signoff sim --schematic`, as tests/test_mismatch.py checks on samples 1 to 3 of every row. A failed deck runs again in halves with the other samples parked, and a sample that fails alone fails its row.
+
+A row of every sample is judged on its worst sample. A 3sigma row is judged on the mean less three sample sigmas at its worst condition. The sweep's draw is not signoff's, so a member that meets a row by less than the spread between draws is marked marginal in sets.md. For a row of every sample the spread is the sample sigma at the worst sample's condition, and for a 3sigma row the standard error of mean less three sigma, s x sqrt(1/n + 9/(2(n - 1))). A member with a row that the stage did not reach is listed as not screened, never as passing.
+
+`make mismatch-agreement` (outside CI, about 15 minutes on 2 cores) compares the mean and sigma of the sweep's 40 samples of dense6t with signoff's 40 from `signoff sim --schematic`. At f434720 the read SNM at sf and ff, 125 C, and the DRV at all 8 conditions agreed within 10 mV on the mean and 30% on sigma (tests/cases/mismatch/agreement.csv). The closest were the DRV mean at ff and -40 C, 10.0 mV apart, and the read SNM sigma at sf and 125 C, 26% apart. With 40 samples a side each bound is about two standard errors wide. In signoff's own run of the schematic, sample 18 at ss and -40 C failed, its hold butterfly crossing 5 times at 0.074 V.
+
 ### Output
 
 runs/NAME/candidates.csv has one line for each candidate and condition.
@@ -174,12 +203,22 @@ runs/NAME/candidates.csv has one line for each candidate and condition.
 
 The columns carry the benches' names, so the leakage column is the bench's `leakage` that the row standby_leakage judges. The sweep does not measure the stretch row write_noise_margin. The summary prints the counts of candidates drawn, refused, over the area limit, simulated and failed, the decks with their reruns and reuses, the CPU seconds of ngspice in the decks run, the same for the retention decks with the candidates that reached them and the count that failed the DRV, the worst DRV, each binding row of the specification with the stage that screens it, and how many candidates meet every nominal row at the conditions run. Long runs show a progress bar on a terminal and a line at every tenth otherwise.
 
+With the mismatch and drv stages, the run folder also holds sets.md, which gives each set as a table (sizing, flavours, area, the worst figure of every binding row with its corner and sample, the margin and the status), the counts dropped by each row and the counts reached and not reached by the mismatch stage, and these plots.
+
+| File | Shows |
+|---|---|
+| read_snm_cr.png | worst read SNM against CR, survivors filled and dropped candidates hollow, with the limit |
+| write_margin_pr.png | worst write margin against PR, with the limit |
+| read_current_area.png | worst read current against the drawn area, with the limit and the area limit |
+| drv_dense.png, drv_fast.png | the DRV of the 40 samples of each set's first member at its worst condition, with the limit |
+| flavours.png | read SNM, write margin, read current and leakage of each flavour mix at the study supplies and the corners' own, and the worst DRV against the worst leakage |
+
 | Binding row | Screened by |
 |---|---|
 | cell_area | the area limit and the drawn area |
 | read_snm, write_margin, read_current | the nominal stage |
-| drv | the nominal stage without mismatch, and the DRV stage over its 40 samples, not built yet |
-| read_snm_mismatch, read_snm_3sigma, write_margin_mismatch, read_current_mismatch | the mismatch stage, not built yet |
+| drv | the nominal stage without mismatch, and the drv stage over its 40 samples for the set members |
+| read_snm_mismatch, read_snm_3sigma, write_margin_mismatch, read_current_mismatch | the mismatch stage, for the set members |
 | pattern | sign-off alone, on the tile |
 
 ### Cost
@@ -192,6 +231,10 @@ The columns carry the benches' names, so the leakage column is the bench's `leak
 | leakage | 48 of them, all at sf, -40 C and 1.2 V | the operating point lands on the metastable point, which the sweep refuses rather than report its current |
 
 `coasize sweep sweeps/default.toml -j 7 --quiet` at commit 15ac638, on this machine's 8 cores with nothing else running, took 3 min 27 s, of which the sweep reported 205.9 s of wall time and 1300.1 CPU seconds of ngspice in 1578 decks. Its DRV stage took 285.0 CPU seconds (0.52 s a candidate and condition) in 136 retention decks, none of them reruns, for the 68 candidates that met the other nominal rows at 8 conditions. 543 of the 544 lines have a DRV, from 0.042 V (the lvt pull-downs at ss and -40 C) to 0.427 V (cell_500_555_775_150_svt_svt at fs, slow NMOS and fast PMOS, and 125 C), under the limit of 0.45 V. With the DRV, 67 of the 100 candidates meet every nominal row. An earlier run at commit 92e0694, with the bisection's lower end at 50 mV and 3 workers, failed the DRV of all 41 candidates with an lvt pull-down at ss and -40 C, and its 543 cells that finished in shared retention decks gave the same DRV in decks of one in 538 cases and 1 mV apart in 5, at 378.0 CPU seconds against 293.7 for the shared decks.
+
+`coasize sweep sweeps/default.toml -j 8 --quiet` with every stage, at commit 246d771 on this machine's 8 cores with nothing else running, reused the nominal and retention decks of the run above and took 17 min 59 s, of which the mismatch stage took 1060.7 s of wall time and 8069.4 CPU seconds in 4212 decks. It screened 12 candidates in set order, about 88 s and 670 CPU seconds each, of which the DRV over its samples took 7812.7 CPU seconds in all, 97%, the read SNM samples 124.6, the write margin samples 124.8 and the read current samples 7.2. 10 of the 12 met every row with samples, and the two that did not, cell_420_465_745_150_svt_svt and cell_420_465_835_150_svt_svt, left the dense set. Both sets hold 5 members. The dense set's first member is cell_420_465_650_150_lvt_lvt, 6.05 um2 against 7.21 um2 for dense6t, and the fast set's cell_420_700_1400_150_lvt_lvt.
+
+With the nominal stage run from scratch (205.9 s above), the whole sweep takes about 21 minutes on 8 cores, twice the goal of 10 minutes. The DRV over 40 samples at 8 conditions is the largest cost, since each sample is bisected alone, 12 hold butterflies of two 401-point sweeps, and at ss and -40 C most DC steps fall back to gmin stepping. It has not been cut yet. Starting each sample's bisection from a bracket around the candidate's nominal DRV, with the end checks kept, would save about two of its twelve steps.
 
 | DRV failed | Lines | Reason |
 |---|---|---|
