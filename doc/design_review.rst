@@ -36,7 +36,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The smallest cell ratio leads the dense set and passes every nominal row, while its read SNM over 40 samples can fall under the limit. The sweep measured it nowhere.
      - medium
      - The sweep's mismatch stage measures read SNM over the samples at the conditions of read_snm_mismatch, read from the specification file.
-     - test_rows_are_the_binding_rows_with_samples_of_the_configuration in tests/test_mismatch.py holds the mismatch stage's rows, corners, temperatures and sample counts against the binding rows of signoff/dense6t.toml. In the default sweep at commit 246d771 the dense set's first member, cell_420_465_650_150_lvt_lvt (CR = 1.4), met read_snm_mismatch with 0.1627 V and read_snm_3sigma with 0.1497 V at sf and 125 C, and two svt cells of the order left the set on rows with samples (README, Sweep, Cost).
+     - test_rows_are_the_binding_rows_with_samples_of_the_configuration in tests/test_mismatch.py holds the mismatch stage's rows, corners, temperatures and sample counts against the binding rows of signoff/dense6t.toml. In the default sweep at commit 246d771 the dense set's first member, cell_420_465_650_150_lvt_lvt (CR = 1.4), met read_snm_mismatch with 0.1627 V and read_snm_3sigma with 0.1497 V at sf and 125 C, and two svt cells of the order left the set on the drv row over its 40 samples (README, Sweep, Cost).
    * - 6
      - signoff starts post scripts with the python3 on PATH. The system interpreter has no scipy, so a post script that imports it gave no value and failed sign-off, while a run from an active venv passed.
      - medium
