@@ -96,5 +96,4 @@ drv-curve: venv cells
 # writes tests/cases/mismatch/agreement.csv and cost.csv, which test_committed_agreement holds
 .PHONY: mismatch-agreement
 mismatch-agreement: venv cells
-	COASIZE_MISMATCH_AGREEMENT=1 PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python -m pytest -q \
-		tests/test_mismatch.py -k test_agreement_with_signoff_sim
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python scripts/mismatch_agreement.py

@@ -649,10 +649,10 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if changes.stdout.strip() else "")
 
 
-@pytest.mark.skipif(not os.environ.get("COASIZE_MISMATCH_AGREEMENT"),
-                    reason="about 15 minutes on 2 cores, run by make mismatch-agreement outside CI; "
-                           "test_committed_agreement holds its committed result")
-def test_agreement_with_signoff_sim(tmp_path):
+def agreement_with_signoff_sim(tmp_path):
+    """The comparison that make mismatch-agreement runs outside CI (about 15 minutes on 2 cores), which writes
+    AGREEMENT and COST and returns the conditions outside the agreement. test_committed_agreement holds its
+    committed result."""
     found = dense6t_sweep()
     plans = {row.figure: row for row in mismatch.plan(found)}
     screening = mismatch.screen(found.candidates[0], found, tmp_path, workers=2)
@@ -687,7 +687,7 @@ def test_agreement_with_signoff_sim(tmp_path):
             decks = len(mismatch.decks(1, DENSE6T, plan.figure, plan.conditions[0], plan.samples, tmp_path))
             writer.writerow([name, plan.figure, " ".join(condition.key for condition in plan.conditions),
                              plan.samples, mismatch.DECK[plan.part], decks * len(plan.conditions), f"{row.cpu:.1f}"])
-    assert not wrong, f"outside the agreement: {', '.join(wrong)}"
+    return wrong
 
 
 def committed(path, columns):
