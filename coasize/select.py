@@ -496,10 +496,8 @@ def members(order, statuses, wanted=WANTED):
     return chosen, left
 
 
-def read_lines(path):
-    """The lines of a candidates.csv in the form that sweep.run builds, each with its key, numbers as floats
-    and empty figures as ''. A missing file, a missing column or an unreadable value raises SelectError."""
-    path = Path(path)
+def _rows(path, columns):
+    """(line number, row) of a CSV file that coasize sweep wrote with the given columns. Faults raise SelectError."""
     if not path.is_file():
         raise SelectError(f"{path}: not found; coasize sweep writes it")
     try:
@@ -508,14 +506,21 @@ def read_lines(path):
         raise SelectError(f"{path}: cannot be read: {error}") from None
     reader = csv.DictReader(io.StringIO(text))
     header = reader.fieldnames or []
-    lost = [column for column in sweep.COLUMNS if column not in header]
+    lost = [column for column in columns if column not in header]
     if lost:
         raise SelectError(f"{path}: has no column {', '.join(lost)}")
-
-    lines = []
     for number, row in enumerate(reader, 2):
         if None in row or None in row.values():
             raise SelectError(f"{path}, line {number}: not {len(header)} fields as in the header")
+        yield number, row
+
+
+def read_lines(path):
+    """The lines of a candidates.csv in the form that sweep.run builds, each with its key, numbers as floats
+    and empty figures as ''. A missing file, a missing column or an unreadable value raises SelectError."""
+    path = Path(path)
+    lines = []
+    for number, row in _rows(path, sweep.COLUMNS):
         line = dict(row)
         for column in NUMBERS:
             line[column] = _parse(row[column], path, number, column)
@@ -547,20 +552,8 @@ def _parse(text, path, number, column):
 def read_dropped(path):
     """The lines of a dropped.csv, area_um2 a float or '' for a refused sizing. Faults raise SelectError."""
     path = Path(path)
-    if not path.is_file():
-        raise SelectError(f"{path}: not found; coasize sweep writes it")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SelectError(f"{path}: cannot be read: {error}") from None
-    reader = csv.DictReader(io.StringIO(text))
-    lost = [column for column in DROPPED_COLUMNS if column not in (reader.fieldnames or [])]
-    if lost:
-        raise SelectError(f"{path}: has no column {', '.join(lost)}")
     found = []
-    for number, row in enumerate(reader, 2):
-        if None in row or None in row.values():
-            raise SelectError(f"{path}, line {number}: not {len(reader.fieldnames)} fields as in the header")
+    for number, row in _rows(path, DROPPED_COLUMNS):
         line = dict(row)
         line["area_um2"] = "" if row["area_um2"] == "" else _parse(row["area_um2"], path, number, "area_um2")
         found.append(line)

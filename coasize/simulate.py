@@ -211,6 +211,12 @@ def _write_commands(indices, vdd):
 PARTS = ("forced", "write", "all")
 
 
+def _with_control(lines, commands=()):
+    """The deck's text: its lines, then a control section of one thread with wrdata's layout and the commands."""
+    return "\n".join([*lines, "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      *([""] if commands else []), *commands, ".endc", ".end"]) + "\n"
+
+
 def deck_text(condition, sizings, part="forced", through_lib=False):
     """One deck for one condition: one instance of each sizing, driven through the analyses in turn by alter.
 
@@ -306,16 +312,8 @@ def deck_text(condition, sizings, part="forced", through_lib=False):
         "op",
         f"wrdata pullup_current.txt {cells('i(eq{})')}",
         "destroy all"]
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "",
-              *{"forced": butterflies + currents, "write": writing, "all": butterflies + writing + currents}[part],
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return _with_control(lines, {"forced": butterflies + currents, "write": writing,
+                                 "all": butterflies + writing + currents}[part])
 
 
 def retention_deck_text(condition, sizings):
@@ -348,14 +346,7 @@ def retention_deck_text(condition, sizings):
                   f"bforce{index} force{index} 0 v=v(fraction)*v(supply{index})",
                   f"rq{index} force{index} x{index}.q {retention.FORCING:g}",
                   f"rqb{index} force{index} x{index}.qb {retention.IDLE:g}"]
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return _with_control(lines)
 
 
 def retention_cells(count):
@@ -477,16 +468,7 @@ def mismatch_deck_text(condition, sizing, part, samples, seed, active=None):
         "write": _write_commands(active, vdd),
         "retention": [],
     }[part]
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              *([""] if commands else []),
-              *commands,
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return _with_control(lines, commands)
 
 
 def mismatch_files(part, active):

@@ -677,6 +677,12 @@ def run(sweep, root=None, runs="runs", workers=None, scheduler=None, out=None, p
     out = out or sys.stdout
     root = Path(root) if root is not None else Path()
     workers = workers or os.cpu_count() or 1
+    if all(stage in sweep.stages for stage in SAMPLE_STAGES):
+        try:
+            import matplotlib  # noqa: F401
+        except ModuleNotFoundError:
+            raise SweepError("the sets' plots need matplotlib, which is not installed "
+                             "(pip install 'coasize[plots]')") from None
     started = time.monotonic()
     folder = Path(runs) / sweep.name
     decks = folder / "decks"

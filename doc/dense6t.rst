@@ -199,7 +199,7 @@ Sign-off gives sample N the seed N at every condition, and sample 11 holds the g
 
    The smaller hold lobe of the extracted cell without mismatch against the supply on 10 mV steps from 20 mV to 600 mV, at each corner at -40 C (dashed) and 125 C, with the DRV of each condition's bisection as a dot and the limit dotted.
 
-``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv at commit 13f00d2 with scripts/drv_curve.py. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 8`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.57 mV for each mV of supply at fs and 125 C, whose nominal DRV of 0.392 V is the highest of the ten conditions. There the lobe is 32.7 mV at 0.45 V.
+``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv at commit 13f00d2 with scripts/drv_curve.py. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 8`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.55 mV for each mV of supply between 0.40 V and 0.45 V at fs and 125 C, whose nominal DRV of 0.392 V is the highest of the ten conditions. There the lobe is 32.7 mV at 0.45 V.
 
 Testbenches
 -----------

@@ -119,3 +119,10 @@ def test_sample_stages_run_together_after_the_nominal_stage(tmp_path, stages, me
     path.write_text(text)
     with pytest.raises(sweep.SweepError, match=message):
         sweep.read(path, root=ROOT)
+
+
+def test_sample_stages_without_matplotlib_stop_before_any_simulation(found, monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    monkeypatch.setattr(sweep, "execute", lambda *arguments, **keywords: pytest.fail("a deck ran"))
+    with pytest.raises(sweep.SweepError, match="matplotlib"):
+        sweep.run(found, runs=tmp_path, workers=1, progress=False)

@@ -174,7 +174,7 @@ The mismatch and drv stages screen the set members in set order, one candidate a
 | read_current_mismatch | 40 at ss, 125 C | 40 instances | 0.6 |
 | drv | 40 at ss, ff, sf and fs, -40 and 125 C | 1 instance, bisected by coasize.retention | 779.8 |
 
-The CPU seconds are those of one screening of dense6t on 2 workers at commit f434720 (tests/cases/mismatch/cost.csv). Each sample is an instance of the candidate's subcircuit with mismatch switched on before the model files. A deck's seed comes from the candidate's seed, the condition and the number of its first sample, never from a deck index, so the deck sizes above fix the draw. The decks run with signoff's .spiceinit (the compatibility mode hs a and one thread), and a log without that mode stops the screening, since the two modes draw different mismatch. A deck of one instance seeded N draws exactly the sample N of `signoff sim --schematic`, as tests/test_mismatch.py checks on samples 1 to 3 of every row. A failed deck runs again in halves with the other samples parked, and a sample that fails alone fails its row.
+The CPU seconds are those of one screening of dense6t on 2 workers at commit f434720 (tests/cases/mismatch/cost.csv). Each sample is an instance of the candidate's subcircuit with mismatch switched on before the model files. A deck's seed comes from the candidate's seed, the condition and the number of its first sample, never from a deck index, so the deck sizes above fix the draw. The decks run with signoff's .spiceinit (the compatibility mode hs a and one thread), and a log without that mode stops the screening, since the two modes draw different mismatch. A deck of one instance seeded N draws the sample N of `signoff sim --schematic`: test_one_sample_decks_draw_signoffs_samples in tests/test_mismatch.py holds samples 1 to 3 of each figure at one condition against signoff's, read SNM, write margin and DRV within 0.5 mV, 0.5 mV and 1 mV and read current within 0.1%. A failed deck runs again in halves with the other samples parked, and a sample that fails alone fails its row.
 
 A row of every sample is judged on its worst sample. A 3sigma row is judged on the mean less three sample sigmas at its worst condition. The sweep's draw is not signoff's, so a member that meets a row by less than the spread between draws is marked marginal in sets.md. For a row of every sample the spread is the sample sigma at the worst sample's condition, and for a 3sigma row the standard error of mean less three sigma, s x sqrt(1/n + 9/(2(n - 1))). A member with a row that the stage did not reach is listed as not screened, never as passing.
 
