@@ -30,12 +30,12 @@ SAMPLE_STAGES = ("mismatch", "drv")
 
 # the rows of the specification that each stage screens; a binding row that none of them
 # names is judged by sign-off alone. The nominal stage judges drv without mismatch, by
-# bisection, and the drv stage is to judge it over its samples.
+# bisection, and the drv stage judges drv and drv_3sigma over the same samples.
 STAGE_ROWS = {
     "area": ("cell_area",),
     "nominal": ("read_snm", "write_margin", "read_current", "drv"),
     "mismatch": ("read_snm_mismatch", "read_snm_3sigma", "write_margin_mismatch", "read_current_mismatch"),
-    "drv": ("drv",),
+    "drv": ("drv", "drv_3sigma"),
 }
 SIGNOFF_ONLY = {"pattern": "a figure of the 8x8 tile's pattern bench, which the sweep does not simulate"}
 

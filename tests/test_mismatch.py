@@ -56,6 +56,30 @@ def test_read_snm_rows_share_their_samples():
     assert (first.statistic, second.statistic) == (None, "3sigma")
 
 
+def test_drv_rows_share_their_samples(monkeypatch, tmp_path):
+    found = dense6t_sweep()
+    plans = {plan.row: plan for plan in mismatch.plan(found)}
+    every, statistic = plans["drv"], plans["drv_3sigma"]
+    assert (every.figure, every.samples) == (statistic.figure, statistic.samples)
+    assert set(statistic.conditions) <= set(every.conditions)
+    assert (every.statistic, statistic.statistic) == (None, "3sigma")
+
+    asked = []
+
+    class Stop(Exception):
+        pass
+
+    def stop(*arguments):
+        raise Stop
+
+    monkeypatch.setattr(mismatch, "decks", lambda seed, sizing, figure, condition, samples, folder:
+                        asked.append((figure, condition, samples)) or [])
+    monkeypatch.setattr(mismatch, "execute", stop)
+    with pytest.raises(Stop):
+        mismatch.screen(found.candidates[0], found, tmp_path, rows=["drv", "drv_3sigma"])
+    assert asked == [(every.figure, condition, every.samples) for condition in every.conditions]
+
+
 # read_snm_3sigma of signoff/dense6t.rows.toml, its values as TOML text
 ROW = {"name": '"read_snm_3sigma"', "figure": '"butterfly.read_snm"', "min": "0.12", "samples": "40",
        "statistic": '"3sigma"', "corners": '["sf"]', "at": "{temp = [125]}"}
@@ -373,6 +397,23 @@ def test_three_sigma_row_just_past_its_limit():
     shift = 0.12 - 0.2725658351
     for delta, status in ((-1e-6, "not met"), (1e-6, "met")):
         row = mismatch.judge(plan_of("3sigma"), {SF_HOT: samples_of([value + shift + delta for value in HAND])})
+        assert row.status == status
+
+
+def test_three_sigma_max_row_judges_the_greatest_condition_in_both_orders():
+    high = [value + 0.01 for value in HAND]
+    for conditions in ((SF_HOT, FS_HOT), (FS_HOT, SF_HOT)):
+        row = mismatch.judge(plan_of("3sigma", MAX_ROW, conditions),
+                             {SF_HOT: samples_of(HAND, SF_HOT), FS_HOT: samples_of(high, FS_HOT)})
+        assert row.condition == FS_HOT
+        assert row.judged == pytest.approx(0.3774341649)
+        assert row.margin == pytest.approx(0.45 - 0.3774341649)
+
+
+def test_three_sigma_max_row_just_past_its_limit():
+    shift = 0.45 - 0.3674341649
+    for delta, status in ((1e-6, "not met"), (-1e-6, "met")):
+        row = mismatch.judge(plan_of("3sigma", MAX_ROW), {SF_HOT: samples_of([value + shift + delta for value in HAND])})
         assert row.status == status
 
 

@@ -10,6 +10,7 @@ from coasize import mismatch, select, simulate, sweep  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CHEAP = ("read_snm_mismatch", "read_snm_3sigma", "write_margin_mismatch", "read_current_mismatch")
+COSTLY = ("drv", "drv_3sigma")
 
 
 @pytest.fixture(scope="module")
@@ -45,7 +46,7 @@ class Fake:
         found = {}
         for name in rows:
             plan = self.plans[name]
-            bad = candidate.key in (self.drv_failing if name == "drv" else self.failing)
+            bad = candidate.key in (self.drv_failing if name in COSTLY else self.failing)
             limit = dict(plan.limits)
             good = limit["min"] + 0.05 if "min" in limit else limit["max"] - 0.05
             worse = limit["min"] - 0.01 if "min" in limit else limit["max"] + 0.01
@@ -61,10 +62,11 @@ def test_cheap_rows_first_and_drv_only_for_those_that_meet_them(found, monkeypat
     orders = {"dense": [candidate.key for candidate in kept]}
     screenings = sweep.screen_sets(found, orders, kept, tmp_path, 1)
     assert [call[0] for call in fake.calls] == [kept[0].key, kept[0].key, kept[1].key, kept[2].key, kept[2].key]
-    assert fake.calls[0][1] == CHEAP and fake.calls[1][1] == ("drv",)
+    assert fake.calls[0][1] == CHEAP and fake.calls[1][1] == COSTLY
     assert fake.calls[2][1] == CHEAP
     assert screenings[kept[0].key].status == "met"
-    assert screenings[kept[1].key].status == "not met" and "drv" not in screenings[kept[1].key].rows
+    assert screenings[kept[1].key].status == "not met"
+    assert not set(COSTLY) & set(screenings[kept[1].key].rows)
 
 
 def test_sets_stop_at_their_size_and_share_a_screening(found, monkeypatch, tmp_path):

@@ -284,28 +284,29 @@ def draw_strap(painter, plan):
 def diffusion(plan):
     """Source and drain areas (um2) and perimeters (um) of each device, from the drawn diffusion.
 
-    A region shared by two devices is split between them in equal halves. Perimeters leave out
-    the edge under the gate.
+    A region shared by two devices is split between them in equal halves. The kit's FET models
+    set permod = 1, so a perimeter includes the edge under each gate that borders the region, as
+    Magic's extraction writes it.
     """
     sizing = plan.sizing
     bl_length = plan.pg_left - plan.diff_left
     bl_area = bl_length * sizing.access_width
-    bl_perimeter = 2 * bl_length + sizing.access_width
+    bl_perimeter = 2 * bl_length + 2 * sizing.access_width
 
     narrow = plan.notch_x - plan.pg_right
     wide = plan.pd_left - plan.notch_x
     q_area = narrow * sizing.access_width + wide * sizing.pulldown_width
-    q_perimeter = 2 * (narrow + wide) + (sizing.pulldown_width - sizing.access_width)
+    q_perimeter = 2 * (narrow + wide) + 2 * sizing.pulldown_width
 
     ground_length = plan.mirror(plan.pd_right) - plan.pd_right
     ground_area = ground_length * sizing.pulldown_width
-    ground_perimeter = 2 * ground_length
+    ground_perimeter = 2 * ground_length + 2 * sizing.pulldown_width
 
     pullup_length = plan.pd_left - (plan.q_x - HALF - RULES["licon.5c"])
     pullup_area = pullup_length * sizing.pullup_width
-    pullup_perimeter = 2 * pullup_length + sizing.pullup_width
+    pullup_perimeter = 2 * pullup_length + 2 * sizing.pullup_width
     supply_area = ground_length * sizing.pullup_width
-    supply_perimeter = 2 * ground_length
+    supply_perimeter = 2 * ground_length + 2 * sizing.pullup_width
 
     access = {"ad": bl_area, "pd": bl_perimeter, "as": q_area / 2, "ps": q_perimeter / 2}
     pulldown = {"ad": q_area / 2, "pd": q_perimeter / 2, "as": ground_area / 2, "ps": ground_perimeter / 2}
