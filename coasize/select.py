@@ -25,6 +25,10 @@ DROPPED_COLUMNS = ("pullup_width", "cell_ratio", "pullup_ratio", "access_width",
 STATUSES = ("passed", "marginal", "failed", "not screened")
 WANTED = 5
 
+# a member to take passes every row over samples by this many spreads between draws, since
+# signoff draws its own samples on the extracted netlist
+ROBUST = 2.0
+
 # pull-down and access flavours, each with its colour and marker
 MIXES = {("svt", "svt"): ("tab:blue", "o"), ("svt", "lvt"): ("tab:orange", "s"),
          ("lvt", "svt"): ("tab:green", "^"), ("lvt", "lvt"): ("tab:red", "D")}
@@ -115,7 +119,7 @@ class Screen:
     | Field | Meaning |
     |---|---|
     | value | worst value over the row's samples and conditions, or the row's statistic (the mean less |
-    |       | three sigma of read_snm_3sigma), in the row's unit; None when the stage could not measure it |
+    |       | or plus three sigma of a 3sigma row), in the row's unit; None when the stage could not measure it |
     | corner, temp | the condition of that value |
     | sample | 0-based index of the worst sample at that condition, None for a statistic |
     | margin | distance inside the limit, value - min or max - value; None without a value |
@@ -415,6 +419,7 @@ class Entry(NamedTuple):
     sample: str
     limit: str
     margin: str
+    spread: str
     status: str
 
 
@@ -432,6 +437,10 @@ def _margin_text(value, unit):
     return f"{value:+.4g} {unit}".strip()
 
 
+def _spread_text(value, unit):
+    return "unknown" if value is None else f"{value:.4g} {unit}".strip()
+
+
 def entries(key, cell, rows, found, specification):
     """The report's entries of one kept candidate, one for each binding row and two for a row that is
     screened both without and over samples. rows = worst(...)[key], found = its Screens or {}."""
@@ -444,27 +453,28 @@ def entries(key, cell, rows, found, specification):
         if row in sweep.STAGE_ROWS["area"]:
             status = "passed" if spec.judge(cell.area, spec_row) == "met" else "failed"
             listed.append(Entry(row, _value_text(cell.area, unit), "drawn", "", limit,
-                                _margin_text(margin(cell.area, spec_row), unit), status))
+                                _margin_text(margin(cell.area, spec_row), unit), "", status))
             continue
         if row in rows:
             result = rows[row]
             label = f"{row} without mismatch" if samples else row
             listed.append(Entry(label, _value_text(result.value, unit), result.where, "", limit,
-                                _margin_text(margin(result.value, spec_row), unit), "passed"))
+                                _margin_text(margin(result.value, spec_row), unit), "", "passed"))
         if row in sample_rows(specification):
             label = f"{row} over {samples} samples"
             result = found.get(row)
             if result is None:
-                listed.append(Entry(label, "", "", "", limit, "", "not screened"))
+                listed.append(Entry(label, "", "", "", limit, "", "", "not screened"))
             elif result.value is None:
                 listed.append(Entry(label, f"failed: {result.reason}", f"{result.corner}, {result.temp:g} C", "",
-                                    limit, "", "failed"))
+                                    limit, "", "", "failed"))
             else:
                 sample = "statistic" if result.sample is None else str(result.sample)
                 listed.append(Entry(label, _value_text(result.value, unit), f"{result.corner}, {result.temp:g} C",
-                                    sample, limit, _margin_text(result.margin, unit), result.status))
+                                    sample, limit, _margin_text(result.margin, unit), _spread_text(result.spread, unit),
+                                    result.status))
         elif row not in rows:
-            listed.append(Entry(row, "", "sign-off only", "", limit, "", "not screened"))
+            listed.append(Entry(row, "", "sign-off only", "", limit, "", "", "not screened"))
     return listed
 
 
@@ -483,6 +493,39 @@ def _first_failure(listed):
         if entry.status == "failed":
             return entry.row
     return ""
+
+
+def robustness(screens):
+    """(least margin in spreads, its row) over a member's screens of rows with samples; (None, row) where a row
+    failed or has no spread or margin, and (None, None) for a member without screens."""
+    least, where = None, None
+    for row, result in screens.items():
+        if result.status == "failed" or result.margin is None or not result.spread:
+            return None, row
+        ratio = result.margin / result.spread
+        if least is None or ratio < least:
+            least, where = ratio, row
+    return least, where
+
+
+def robust_pick(chosen, screens, specification, times=ROBUST):
+    """(key, ratio, row, first): the first member whose every row with samples passes by at least times its
+    spread, first True; else the member whose least margin in spreads is greatest, first False. A member
+    with a row not screened counts in neither. (None, None, None, False) when no member was screened in full."""
+    rows = sample_rows(specification)
+    best = (None, None, None, False)
+    for key in chosen:
+        found = screens.get(key, {})
+        if not rows or any(row not in found for row in rows):
+            continue
+        ratio, row = robustness({name: found[name] for name in rows})
+        if ratio is None:
+            continue
+        if ratio >= times:
+            return key, ratio, row, True
+        if best[1] is None or ratio > best[1]:
+            best = (key, ratio, row, False)
+    return best
 
 
 def members(order, statuses, wanted=WANTED):
@@ -605,7 +648,8 @@ def _best_figures(worsts, specification):
                   table)
 
 
-def _set_section(name, order_text, order, chosen, left, found, listed, statuses, worsts, specification, wanted):
+def _set_section(name, order_text, order, chosen, left, found, listed, statuses, worsts, specification, wanted,
+                 screens):
     text = [f"## {name.capitalize()} set", "", f"Order: {order_text}", "", NO_WEIGHTS, ""]
     if not order:
         text += [f"The {name} set is empty: no candidate meets every binding row of the nominal stage. "
@@ -634,7 +678,17 @@ def _set_section(name, order_text, order, chosen, left, found, listed, statuses,
     for rank, key in enumerate(chosen, 1):
         for entry in listed[key]:
             table.append((rank, *entry))
-    text += [_table(("Rank", "Row", "Worst", "Condition", "Sample", "Limit", "Margin", "Status"), table), ""]
+    text += [_table(("Rank", "Row", "Worst", "Condition", "Sample", "Limit", "Margin", "Spread", "Status"), table), ""]
+    key, ratio, row, first = robust_pick(chosen, screens, specification)
+    if key is None:
+        text += [f"No member of the {name} set was screened over every row with samples, so none is named to take.",
+                 ""]
+    elif first:
+        text += [f"To take: {key} (rank {chosen.index(key) + 1}), the first member that passes every row over "
+                 f"samples by at least {ROBUST:g} spreads. Its least margin is {ratio:.2f} spreads, at {row}.", ""]
+    else:
+        text += [f"No member passes every row over samples by {ROBUST:g} spreads. The most robust is {key} "
+                 f"(rank {chosen.index(key) + 1}), whose least margin is {ratio:.2f} spreads, at {row}.", ""]
     if left:
         text += ["Candidates of the order that failed a row over samples and left the set: " +
                  ", ".join(f"{key} ({_first_failure(listed[key])})" for key in left) + ".", ""]
@@ -688,7 +742,7 @@ def write_report(folder, lines, specification, dropped=(), area_limit=None, scre
     sections = {"dense": DENSE_ORDER, "fast": FAST_ORDER.format(row=_row_of(specification, "read_current"))}
     for which, order_text in sections.items():
         text += _set_section(which, order_text, orders[which], *chosen[which], found, listed, statuses, worsts,
-                             specification, wanted)
+                             specification, wanted, screens)
 
     text += ["## Dropped candidates", ""]
     table = [("cell_area", "area", over, f"over the area limit of {area_limit:g} um2" if area_limit is not None

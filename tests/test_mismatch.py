@@ -690,12 +690,22 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if changes.stdout.strip() else "")
 
 
+def first_plans(plans):
+    """The first plan of each figure, whose conditions hold those of the later rows with the same figure."""
+    found = {}
+    for row in plans:
+        first = found.setdefault(row.figure, row)
+        if not set(row.conditions) <= set(first.conditions) or row.samples != first.samples:
+            raise mismatch.MismatchError(f"{row.row} draws samples that {first.row} does not")
+    return found
+
+
 def agreement_with_signoff_sim(tmp_path):
     """The comparison that make mismatch-agreement runs outside CI (about 15 minutes on 2 cores), which writes
     AGREEMENT and COST and returns the conditions outside the agreement. test_committed_agreement holds its
     committed result."""
     found = dense6t_sweep()
-    plans = {row.figure: row for row in mismatch.plan(found)}
+    plans = first_plans(mismatch.plan(found))
     screening = mismatch.screen(found.candidates[0], found, tmp_path, workers=2)
 
     lines, wrong = [], []
@@ -768,7 +778,7 @@ def test_committed_result_that_is_missing_or_garbled_fails(tmp_path):
 
 def test_committed_agreement_covers_every_condition_of_both_rows():
     lines = committed(AGREEMENT, AGREEMENT_COLUMNS)
-    plans = {row.figure: row for row in mismatch.plan(dense6t_sweep())}
+    plans = first_plans(mismatch.plan(dense6t_sweep()))
     expected = [(figure, condition.corner, float(condition.temp))
                 for figure in SIGNOFF_BENCH for condition in plans[figure].conditions]
     assert [(line["figure"], line["corner"], float(line["temp"])) for line in lines] == expected

@@ -80,7 +80,7 @@ def png(path):
 def test_rows_of_the_nominal_stage_and_over_samples():
     assert select.nominal_rows(SPECIFICATION) == ["read_snm", "write_margin", "read_current", "drv"]
     assert select.sample_rows(SPECIFICATION) == ["read_snm_mismatch", "drv", "read_snm_3sigma",
-                                                 "write_margin_mismatch", "read_current_mismatch"]
+                                                 "write_margin_mismatch", "read_current_mismatch", "drv_3sigma"]
 
 
 @pytest.mark.parametrize("first, second", [(0.15, 0.16), (0.16, 0.15)])
@@ -358,7 +358,7 @@ def test_just_past_the_area_row_fails_the_member_and_at_it_passes(tmp_path):
     for which in ("dense", "fast"):
         assert summary["sets"][which] == [key_of((0.42, 0.56, 1.12))]
         assert summary["left"][which] == [key_of((0.42, 0.465, 0.93))]
-    assert "| cell_area | 8 um2 | drawn |  | max 8 um2 | +0 um2 | passed |" in (tmp_path / "sets.md").read_text()
+    assert "| cell_area | 8 um2 | drawn |  | max 8 um2 | +0 um2 |  | passed |" in (tmp_path / "sets.md").read_text()
 
 
 def screens_of(key, drv_values, spread=0.01):
@@ -368,6 +368,9 @@ def screens_of(key, drv_values, spread=0.01):
             worst = max(drv_values)
             found[row] = select.screen(SPECIFICATION, row, worst, "fs", 125, drv_values.index(worst), spread,
                                        drv_values)
+        elif "max" in ROWS[row]:
+            found[row] = select.screen(SPECIFICATION, row, ROWS[row]["max"] * 0.8, ROWS[row]["corners"][0], 125,
+                                       None, spread)
         else:
             limit = ROWS[row]["min"]
             found[row] = select.screen(SPECIFICATION, row, limit * 1.5, ROWS[row]["corners"][0], 125,
@@ -409,6 +412,62 @@ def test_a_marginal_member_is_marked(tmp_path):
     summary = select.write_report(tmp_path, lines, SPECIFICATION, area_limit=8, screens=screens)
 
     assert summary["statuses"][dense_first] == "marginal"
+
+
+def screens_at(margins, spread=0.01):
+    """A Screen of every row with samples, each inside its limit by margins[row] or by 0.1 of its unit."""
+    found = {}
+    for row in select.sample_rows(SPECIFICATION):
+        distance = margins.get(row, 0.1)
+        value = ROWS[row]["min"] + distance if "min" in ROWS[row] else ROWS[row]["max"] - distance
+        found[row] = select.screen(SPECIFICATION, row, value, ROWS[row]["corners"][0], 125, None, spread)
+    return found
+
+
+@pytest.mark.parametrize("distance, first", [(0.01999, False), (0.02, True), (0.02001, True)])
+def test_robust_pick_just_past_twice_the_spread(distance, first):
+    screens = {"a": screens_at({"drv_3sigma": distance})}
+    key, ratio, row, found_first = select.robust_pick(["a"], screens, SPECIFICATION)
+    assert (key, row, found_first) == ("a", "drv_3sigma", first)
+    assert ratio == pytest.approx(distance / 0.01)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_robust_pick_takes_the_first_robust_member_in_either_order(order):
+    screens = {"a": screens_at({"drv": 0.025}), "b": screens_at({"read_snm_3sigma": 0.03})}
+    key, _, _, first = select.robust_pick(list(order), screens, SPECIFICATION)
+    assert (key, first) == (order[0], True)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_robust_pick_without_a_robust_member_takes_the_greatest_least_margin_in_either_order(order):
+    screens = {"a": screens_at({"drv": 0.012}), "b": screens_at({"write_margin_mismatch": 0.018})}
+    key, ratio, row, first = select.robust_pick(list(order), screens, SPECIFICATION)
+    assert (key, row, first) == ("b", "write_margin_mismatch", False)
+    assert ratio == pytest.approx(1.8)
+
+
+def test_robust_pick_passes_over_a_member_with_a_row_missing_failed_or_without_spread():
+    missing = screens_at({})
+    del missing["drv_3sigma"]
+    failed = screens_at({})
+    failed["drv"] = select.screen(SPECIFICATION, "drv", None, "fs", 125, None, 0.01, reason="no figure")
+    unknown = screens_at({}, spread=None)
+    screens = {"missing": missing, "failed": failed, "unknown": unknown}
+    assert select.robust_pick(list(screens), screens, SPECIFICATION) == (None, None, None, False)
+    screens["good"] = screens_at({})
+    assert select.robust_pick(list(screens), screens, SPECIFICATION)[0] == "good"
+
+
+def test_report_names_the_member_to_take_and_each_rows_spread(tmp_path):
+    dense_first = key_of((0.42, 0.465, 0.93))
+    screens = screens_of(dense_first, tuple(0.30 + 0.002 * index for index in range(40)), spread=0.01)
+    select.write_report(tmp_path, two_candidates(), SPECIFICATION, area_limit=8, screens=screens)
+    text = (tmp_path / "sets.md").read_text()
+    assert "| Margin | Spread | Status |" in text
+    assert "| drv over 40 samples | 0.378 V | fs, 125 C | 39 | max 0.45 V | +0.072 V | 0.01 V | passed |" in text
+    assert f"To take: {dense_first} (rank 1), the first member that passes every row over samples by at least 2 " \
+           f"spreads. Its least margin is 6.00 spreads, at read_snm_mismatch." in text.split("## Fast set")[0]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -142,7 +142,8 @@ def test_drv_row_is_judged_in_the_nominal_stage_and_its_samples_are_not_screened
     run(write_sweep(tmp_path), tmp_path / "runs", out)
     printed = out.getvalue()
     assert "stage nominal: read_snm, write_margin, read_current, drv without mismatch screened" in printed
-    assert "stage drv: drv over 40 samples not screened, the sweep file leaves the stage out" in printed
+    assert ("stage drv: drv over 40 samples, drv_3sigma over 40 samples not screened, the sweep file leaves the "
+            "stage out") in printed
     assert re.search(r"DRV: 2 of 2 candidates meet the other nominal rows and were bisected at 1 conditions, "
                      r"in 1 of the decks, of which 0 reruns and 0 reused, [0-9.]+ CPU s; 0 failed", printed)
     assert "worst DRV without mismatch: 0.08" in printed
@@ -172,7 +173,7 @@ def test_candidate_whose_bisection_fails_marks_only_itself(tmp_path, monkeypatch
     assert other["reason"] == "drv: the cell has lost its state at 600 mV, the upper end"
     assert other["drv"] == ""
     assert float(other["read_snm"]) > 0
-    assert dense["status"] == "ok" and float(dense["drv"]) == 0.081
+    assert dense["status"] == "ok" and float(dense["drv"]) == 0.083
     assert summary["meet_nominal"] == 1
 
 
@@ -196,7 +197,7 @@ def test_deck_that_ngspice_cannot_load_is_split_and_fails_its_candidate_alone(tm
     # the sessions that failed to start have stopped their ngspice, while other tests' runs may go on
     assert sessions and all(session.process.poll() is not None for session in sessions)
     assert not {session.process.pid for session in sessions} & simulate.RUNNING
-    assert dense["status"] == "ok" and float(dense["drv"]) == 0.081
+    assert dense["status"] == "ok" and float(dense["drv"]) == 0.083
 
 
 def test_run_that_raises_at_a_step_fails_the_deck_without_done(tmp_path, monkeypatch):

@@ -37,6 +37,13 @@ def main(out=HERE / "full.csv"):
     rows += [["drv", f"{corner} temp={temp} sample {sample}", f"{draw.gauss(centre, 0.015):.3f}", "V", "layout"]
              for (corner, temp), centre in DRV_CENTRES.items() for sample in range(1, 41)]
 
+    # the pair of drv_3sigma, from the drv samples at fs and 125 C
+    samples = [float(row[2]) for row in rows if row[0] == "drv" and row[1].startswith("fs temp=125 ")]
+    mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+    where = f"fs temp=125, 3sigma of {len(samples)} samples"
+    rows += [["drv_3sigma", where, repr(mean - 3 * sigma), "V", "layout"],
+             ["drv_3sigma", where, repr(mean + 3 * sigma), "V", "layout"]]
+
     with open(out, "w", newline="") as made:
         made.write(f"# made by tests/cases/datasheet/make_full.py: values.csv, then from line "
                   f"{len(text.splitlines()) + 2} rows that it computed or made up\r\n")
