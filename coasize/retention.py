@@ -26,8 +26,9 @@ FORCED_HIGH = 1.05
 POINTS = 401
 
 # Near the DRV the channel currents fall to femtoamperes. The default gmin of 1 pS moved the DRV of
-# the dense cell by 0.2 V to 0.3 V at ss and -40 C, and an idle forcing resistor of 1 TOhm moved it
-# by up to 0.24 V (design review case 12), so both sit far below the cell's currents.
+# the svt cell of 0.42/0.56/1.12 um by 0.2 V to 0.3 V at ss and -40 C, and an idle forcing resistor
+# of 1 TOhm moved it by up to 0.24 V (design review case 12), so both sit far below the cell's
+# currents. On the lvt cell that replaced it, 1 TOhm moves sample 1 there by 199 mV.
 OPTIONS = {"gmin": 1e-18, "abstol": 1e-18}
 FORCING = 1e-3
 IDLE = 1e18
@@ -37,7 +38,7 @@ TENFOLD_OPTIONS = {"gmin": 1e-19, "abstol": 1e-19}
 TENFOLD_IDLE = 1e19
 
 # Where the curves nearly meet, ngspice's default reltol of 1e-3 leaves noise of up to about a
-# thousandth of the supply on each node, and a closed butterfly of the dense cell at ss and -40 C
+# thousandth of the supply on each node, and a closed butterfly of the svt cell at ss and -40 C
 # crossed 9 to 23 times there, or 3 times with a lobe of 4 uV. A gap under twice that crosses
 # nothing, which moved the DRV of that cell by 1 mV against a floor of half the size. A tighter
 # reltol with abstol at 1e-18 made most DC steps fall back to gmin stepping and land off the curve.

@@ -570,7 +570,7 @@ class Deck:
         q, qb, vdd = f"v(x{index}.q)", f"v(x{index}.qb)", self.condition.vdd
 
         def snm(forced_q, forced_qb):
-            return (butterfly.square(forced_q[q], forced_q[qb], forced_qb[qb], forced_qb[q]),)
+            return (butterfly.square(forced_q[q], forced_q[qb], forced_qb[qb], forced_qb[q], third_state=True),)
 
         _measure(figures, failures, ("read_snm",), lambda: snm(self.read_q, self.read_qb))
         _measure(figures, failures, ("hold_snm",), lambda: snm(self.hold_q, self.hold_qb))
@@ -675,7 +675,8 @@ class MismatchDeck:
         if self.part == "read":
             q, qb = f"v(x{index}.q)", f"v(x{index}.qb)"
             try:
-                return butterfly.square(self.read_q[q], self.read_q[qb], self.read_qb[qb], self.read_qb[q]), ""
+                return butterfly.square(self.read_q[q], self.read_q[qb], self.read_qb[qb], self.read_qb[q],
+                                        third_state=True), ""
             except butterfly.ButterflyError as error:
                 return None, f"read_snm: {error}"
         if self.part == "current":

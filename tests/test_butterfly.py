@@ -91,6 +91,42 @@ def test_one_lobe_is_an_error():
         butterfly.square(*one_crossing)
 
 
+def three_states(first, second):
+    """Outer lobes of first and second volts around two lobes of 10 mV, as a weak cell in read can have."""
+    small = ROOT2 * 0.01
+    return curves([(-1.3, -0.05), (-1.2, 0.0), (-0.8, ROOT2 * first), (-0.4, 0.0), (-0.2, -small), (0.0, 0.0),
+                   (0.2, small), (0.4, 0.0), (0.8, -ROOT2 * second), (1.2, 0.0), (1.3, 0.05)])
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.25), (0.25, 0.2)])
+def test_third_state_takes_the_outer_lobes_in_either_order(first, second):
+    assert butterfly.lobes(*three_states(first, second), third_state=True) == pytest.approx((first, second), abs=1e-9)
+    assert butterfly.square(*three_states(first, second), third_state=True) == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [-0.001, 0.001])
+def test_third_state_just_past_the_read_limit(offset):
+    limit = read_snm_limit()
+    margin = butterfly.square(*three_states(0.25, limit + offset), third_state=True)
+    assert (margin >= limit) == (offset > 0)
+
+
+def test_five_crossings_without_third_state_are_an_error():
+    with pytest.raises(butterfly.ButterflyError, match="cross 5 times, not three times") as raised:
+        butterfly.square(*three_states(0.2, 0.25))
+    assert raised.value.crossings == 5
+
+
+@pytest.mark.parametrize("knots, count", [
+    ([(-1.3, -0.05), (-1.2, 0.0), (-0.8, 0.28), (-0.4, 0.0), (0.0, -0.28), (0.4, 0.0), (0.8, 0.28), (1.2, 0.0),
+      (1.25, -0.01), (1.3, 0.0)], "4 times"),
+    ([(-1.3, -0.05), (-1.2, 0.0), (-0.6, 0.3), (0.0, 0.2), (0.6, 0.3), (1.2, 0.1), (1.3, 0.05)], "once"),
+])
+def test_third_state_refuses_an_even_count_or_one_crossing(knots, count):
+    with pytest.raises(butterfly.ButterflyError, match=f"cross {count}, not three times"):
+        butterfly.square(*curves(knots), third_state=True)
+
+
 def test_curves_that_meet_at_the_stable_points_only_are_an_error():
     no_tails = curves([(-1.3, 0.0), (-0.6, 0.3), (0.0, 0.0), (0.6, -0.3), (1.3, 0.0)])
     with pytest.raises(ValueError, match="not three times"):

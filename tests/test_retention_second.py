@@ -22,8 +22,8 @@ from spicerun import POOL, PRINTED, SCHEMATIC  # noqa: E402
 BENCH = ROOT / "benches" / "dense6t" / "retention.sp"
 NCURVE_DECK = CASES / "hold_ncurve.sp"
 
-# Every check runs at ss and -40 C, where the channel currents near the DRV fall to femtoamperes
-# and below. There gmin, abstol and the idle resistor weigh most against the cell, the N-curve's
+# Every check runs at ss and -40 C, where the channel currents near the DRV fall to tens of
+# attoamperes. There gmin, abstol and the idle resistor weigh most against the cell, the N-curve's
 # currents come nearest the solver's resolution, and a cell below its DRV loses its state slowest.
 PROCESS = "ss"
 TEMP = -40
@@ -38,8 +38,8 @@ HOT_TEMP = 125
 SAMPLE = 1
 
 # signoff's ngspice runs in the kit's compatibility mode (its run.log says so), which draws other
-# mismatch than ngspice's own mode. At 506a421 sample 1 gave a DRV of 0.141 V in that mode, as
-# signoff sim printed, and 0.088 V without it, so every deck here runs in that mode.
+# mismatch than ngspice's own mode. On the lvt cell of sizing.toml this module's run_bench gave
+# sample 1 a DRV of 0.088 V in that mode and 0.080 V without it, so every deck here runs in that mode.
 COMPATIBILITY = "set ngbehavior=hsa\n"
 COMPATIBILITY_LOG = "Compatibility modes selected: hs a"
 
@@ -58,11 +58,11 @@ NCURVE_AGREEMENT = 5
 FAULT_MOVE = 5
 SCAN_SPAN = 10
 
-# A current under the deck's abstol carries no sign that ngspice vouches for. Near the DRV the
-# current into q is a few attoamperes, in steps of 2^-62 A (0.22 aA). On a 1 mV scan of this deck
-# at 506a421 the curve crossed zero 9, 15 and 5 times at 82, 83 and 86 mV without a floor, and
-# floors of 0.5, 1, 2 and 5 aA put the lowest holding supply at 83, 84, 85 and 87 mV, against a
-# butterfly DRV of 84 mV.
+# A current under the deck's abstol carries no sign that ngspice vouches for. On the lvt cell of
+# sizing.toml the current into q peaks at 1.2 aA between the first two crossings at 44 mV, and
+# under 1 aA it comes in steps of 2^-65 A (0.027 aA). On a 1 mV scan of this deck from 30 to 65 mV
+# the curve crossed zero 17 times at 43 mV without a floor, and floors of 0.5, 1, 2 and 5 aA put
+# the lowest holding supply at 44, 44, 45 and 47 mV, against a butterfly DRV of 44 mV.
 NCURVE_FLOOR = retention.OPTIONS["abstol"]
 NCURVE_FILE = "hold_ncurve.txt"
 NCURVE_VECTORS = ("v(xdut.q)", "i(vsense)")
@@ -293,27 +293,27 @@ def run_transient(folder, hold, process=PROCESS, temp=TEMP):
 
 # checks on made-up figures
 
-@pytest.mark.parametrize("volts, expected", [(0.084, 84), (0.2, 200), (0.3, 300)])
+@pytest.mark.parametrize("volts, expected", [(0.044, 44), (0.2, 200), (0.3, 300)])
 def test_millivolts_of_a_drv(volts, expected):
     assert millivolts(volts) == expected
 
 
-@pytest.mark.parametrize("volts", [None, float("nan"), float("inf"), "0.084", 0.0845])
+@pytest.mark.parametrize("volts", [None, float("nan"), float("inf"), "0.044", 0.0445])
 def test_garbled_drv_fails(volts):
     with pytest.raises(retention.RetentionError):
         millivolts(volts)
 
 
-@pytest.mark.parametrize("first, second, expected", [(0.084, 0.089, 5), (0.089, 0.084, 5), (0.084, 0.088, 4),
-                                                     (0.088, 0.084, 4), (0.141, 0.313, 172)])
+@pytest.mark.parametrize("first, second, expected", [(0.044, 0.049, 5), (0.049, 0.044, 5), (0.044, 0.048, 4),
+                                                     (0.048, 0.044, 4), (0.088, 0.287, 199)])
 def test_move_in_both_orders(first, second, expected):
     assert moved(first, second) == expected
 
 
 def test_tenfold_limit_is_strict():
-    assert moved(0.084, 0.088) < TENFOLD_MOVE
-    assert not moved(0.084, 0.089) < TENFOLD_MOVE
-    assert not moved(0.089, 0.084) < TENFOLD_MOVE
+    assert moved(0.044, 0.048) < TENFOLD_MOVE
+    assert not moved(0.044, 0.049) < TENFOLD_MOVE
+    assert not moved(0.049, 0.044) < TENFOLD_MOVE
 
 
 def steps_at(millivolt_states):
@@ -323,23 +323,23 @@ def steps_at(millivolt_states):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_scan_drv_of_a_monotonic_scan_in_both_orders(order):
-    steps = steps_at([(82, False), (83, False), (84, True), (85, True)])[::order]
-    assert scan_drv(steps) == (0.084, [])
+    steps = steps_at([(42, False), (43, False), (44, True), (45, True)])[::order]
+    assert scan_drv(steps) == (0.044, [])
 
 
 def test_scan_drv_reports_a_lost_supply_above_it():
-    steps = steps_at([(82, False), (83, True), (84, False), (85, True)])
-    assert scan_drv(steps) == (0.083, [0.084])
+    steps = steps_at([(42, False), (43, True), (44, False), (45, True)])
+    assert scan_drv(steps) == (0.043, [0.044])
 
 
-@pytest.mark.parametrize("states", [[], [(82, False), (83, False)], [(82, True), (83, True)],
-                                    [(82, False), (84, True), (85, True)]])
+@pytest.mark.parametrize("states", [[], [(42, False), (43, False)], [(42, True), (43, True)],
+                                    [(42, False), (44, True), (45, True)]])
 def test_undecided_scan_fails(states):
     with pytest.raises(retention.RetentionError):
         scan_drv(steps_at(states))
 
 
-@pytest.mark.parametrize("bisected, scanned, agree", [(84, 86, True), (86, 84, True), (84, 87, False), (87, 84, False)])
+@pytest.mark.parametrize("bisected, scanned, agree", [(44, 46, True), (46, 44, True), (44, 47, False), (47, 44, False)])
 def test_scan_agreement_limit(bisected, scanned, agree):
     assert (moved(bisected / 1000, scanned / 1000) <= SCAN_AGREEMENT) is agree
 
@@ -406,16 +406,16 @@ def test_read_after_raise(difference, data):
     assert data_of(difference) == data
 
 
-@pytest.mark.parametrize("difference", [0.999 * 0.9 * 1.8, -0.999 * 0.9 * 1.8, 0.0655, math.nan, None])
+@pytest.mark.parametrize("difference", [0.999 * 0.9 * 1.8, -0.999 * 0.9 * 1.8, 0.0322, math.nan, None])
 def test_undecided_or_garbled_read_fails(difference):
     with pytest.raises(retention.RetentionError):
         data_of(difference)
 
 
 def test_missing_printed_figure_fails():
-    assert printed("below_hold          =  1.794132e-01\n", ["below_hold"]) == {"below_hold": 0.1794132}
+    assert printed("below_hold          =  3.888956e-02\n", ["below_hold"]) == {"below_hold": 0.03888956}
     with pytest.raises(simulate.SimulationError, match="below_read"):
-        printed("below_hold          =  1.794132e-01\nbelow_read = garbled\n", ["below_hold", "below_read"])
+        printed("below_hold          =  3.888956e-02\nbelow_read = garbled\n", ["below_hold", "below_read"])
 
 
 def test_missing_compatibility_mode_fails():
@@ -450,7 +450,7 @@ def test_transient_decks_of_each_condition_have_their_own_names():
 @pytest.mark.parametrize("condition, hold", [(("fs", -40), 1), (("ss", 125), 1), (("fs", 125), 30)])
 def test_transient_generator_refuses_a_condition_or_hold_without_a_deck(condition, hold):
     with pytest.raises(ValueError, match="no "):
-        hold_transient.deck(hold, 392, 511, condition)
+        hold_transient.deck(hold, 348, 410, condition)
 
 
 def test_skewed_cell_matches_its_generator():
@@ -588,9 +588,9 @@ def test_hold_above_drv_keeps_the_data(transients, hold, cell):
     assert data_of(figures[f"{cell}_read"]) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="at ss and -40 C the skewed copy held at 204 mV, 10 mV below its DRV, still "
-                                      "had q - qb = 179 mV after 1 s and read q high after the raise; it flipped "
-                                      "at 10.3 s of the hold")
+@pytest.mark.xfail(strict=True, reason="on the lvt cell of sizing.toml at ss and -40 C the skewed copy held at 66 mV, "
+                                      "10 mV below its DRV, still had q - qb = 39 mV after 1 s and read q high "
+                                      "after the raise; it flipped at 2.34 s of the hold")
 def test_hold_below_drv_for_1_s_reads_the_other_data(transients):
     figures, _ = transients[1]
     assert data_of(figures["below_read"]) == 0

@@ -97,7 +97,7 @@ def overlap(u_a, v_a, u_b, v_b):
     return u, np.interp(u, u_a, v_a), np.interp(u, u_b, v_b)
 
 
-def squares(q_forced, qb_read, qb_forced, q_read, floor=0.0):
+def squares(q_forced, qb_read, qb_forced, q_read, floor=0.0, third_state=False):
     """Largest squares in the two butterfly lobes.
 
     Curve A is qb read with q forced, curve B is q read with qb forced. Turned
@@ -114,6 +114,12 @@ def squares(q_forced, qb_read, qb_forced, q_read, floor=0.0):
     The first square is that of the lobe of the state q = 0, the second that
     of q = 1. A gap smaller than floor, in volts along v, counts as no sign,
     so that solver noise where the curves nearly meet crosses nothing.
+
+    With third_state, an odd count of five or more crossings is a cell with a
+    third stable point between the stored states, as a weak cell under read
+    bias can have. Each state's lobe is then the outer one beside it, since
+    noise that carries the cell past the nearest metastable point leaves it
+    in a state that holds no data.
     """
     q_a, qb_a = _checked("curve A (q forced)", q_forced, qb_read)
     qb_b, q_b = _checked("curve B (qb forced)", qb_forced, q_read)
@@ -131,27 +137,30 @@ def squares(q_forced, qb_read, qb_forced, q_read, floor=0.0):
     sign = np.where(np.abs(gap) < floor, 0.0, np.sign(gap))
     kept = np.nonzero(sign)[0]
     changes = kept[1:][sign[kept[1:]] != sign[kept[:-1]]]
-    if changes.size != 3:
+    if third_state and changes.size >= 5 and changes.size % 2 == 1:
+        ends = ((changes[0], changes[1]), (changes[-2], changes[-1]))
+    elif changes.size == 3:
+        ends = ((changes[0], changes[1]), (changes[1], changes[2]))
+    else:
         raise ButterflyError(
             f"the butterfly curves cross {times(changes.size)}, not three times, so the cell is not bistable at this bias",
             changes.size)
 
-    first, middle, last = changes
     found = []
-    for start, stop in ((first, middle), (middle, last)):
+    for start, stop in ends:
         widest = start + int(np.argmax(np.abs(gap[start:stop])))
         found.append(Square.across(u[widest], v_a[widest], v_b[widest]))
     return tuple(found)
 
 
-def lobes(q_forced, qb_read, qb_forced, q_read, floor=0.0):
+def lobes(q_forced, qb_read, qb_forced, q_read, floor=0.0, third_state=False):
     """Sides of the largest squares in the two butterfly lobes, in volts, q = 0 first."""
-    return tuple(square.side for square in squares(q_forced, qb_read, qb_forced, q_read, floor))
+    return tuple(square.side for square in squares(q_forced, qb_read, qb_forced, q_read, floor, third_state))
 
 
-def square(q_forced, qb_read, qb_forced, q_read):
+def square(q_forced, qb_read, qb_forced, q_read, third_state=False):
     """Static noise margin, the side of the square in the smaller lobe, in volts."""
-    return min(lobes(q_forced, qb_read, qb_forced, q_read))
+    return min(lobes(q_forced, qb_read, qb_forced, q_read, third_state=third_state))
 
 
 def read_curve(path):
@@ -169,7 +178,7 @@ def curves(run_dir, bias):
 
 def lobe_squares(run_dir, bias):
     try:
-        return squares(*curves(run_dir, bias))
+        return squares(*curves(run_dir, bias), third_state=True)
     except ButterflyError as error:
         raise ButterflyError(f"{' and '.join(FILES[bias])}: {error}") from None
 
