@@ -102,6 +102,36 @@ class Row:
             return min(lows), max(highs)
         return self.least()[0], self.greatest()[0]
 
+    def worst(self):
+        """(value, where) of the judged figure nearest a limit, or past it furthest. A tie keeps the first condition."""
+        bounds = []
+        if "min" in self.spec:
+            bounds.append((self._judged_end(min, 0), self.spec["min"], 1))
+        if "max" in self.spec:
+            bounds.append((self._judged_end(max, 1), self.spec["max"], -1))
+        if not bounds:
+            raise DatasheetError(f"row {self.name} has no limit to take a margin from")
+        (value, where), _, _ = min(bounds, key=lambda bound: bound[2] * (bound[0][0] - bound[1]))
+        return value, where
+
+    def margin(self):
+        """How far the worst figure lies inside the row's limits, in the row's unit, below zero outside them."""
+        value, _ = self.worst()
+        inside = []
+        if "min" in self.spec:
+            inside.append(value - self.spec["min"])
+        if "max" in self.spec:
+            inside.append(self.spec["max"] - value)
+        return min(inside)
+
+    def _judged_end(self, pick, end):
+        if self.kind == "statistic":
+            condition, pair = pick(self.values.items(), key=lambda item: item[1][end])
+            side = "less" if end == 0 else "plus"
+            return pair[end], f"{place(condition)}, mean {side} three sigma of {self.spec['samples']} samples"
+        value, where, _ = pick(self.points(), key=lambda point: point[0])
+        return value, where
+
     def status(self):
         least, greatest = self.judged()
         met = spec_module.judge(least, self.spec) == "met" and spec_module.judge(greatest, self.spec) == "met"
@@ -441,6 +471,20 @@ def render(values_path, specification, command, commit, uncommitted=False):
     lines += corners_table(specification)
     lines += ["A row that names its own temperatures runs at those at each of its corners, in place of the "
               "corner's temperature.", ""]
+
+    limited = [row for row in rows.values() if row.kind != "absent" and not row.stretch
+               and ("min" in row.spec or "max" in row.spec)]
+    if limited:
+        lines += heading("Margins")
+        lines += ["Each row's worst figure is the one that lies nearest its limit, or furthest past it. The margin "
+                  "is how far that figure lies inside the limit, below zero where it misses.", ""]
+        body = []
+        for row in limited:
+            value, where = row.worst()
+            body.append([row.name, shown(row, value), where, limit(row), shown(row, row.margin(), judged=False),
+                         row.unit, row.status()])
+        lines += list_table("Worst figure and margin of each row with a limit",
+                            ["Row", "Worst", "Where", "Limit", "Margin", "Unit", "Status"], body)
 
     if grids:
         lines += heading("Figures at each corner and temperature")

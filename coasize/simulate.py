@@ -569,8 +569,10 @@ class Deck:
         figures, failures = {}, {}
         q, qb, vdd = f"v(x{index}.q)", f"v(x{index}.qb)", self.condition.vdd
 
+        # A butterfly with a third stable state fails the candidate here, though the benches' post
+        # measures its outer lobes. Such a cell sits next to a destructive read, and none is chosen.
         def snm(forced_q, forced_qb):
-            return (butterfly.square(forced_q[q], forced_q[qb], forced_qb[qb], forced_qb[q], third_state=True),)
+            return (butterfly.square(forced_q[q], forced_q[qb], forced_qb[qb], forced_qb[q]),)
 
         _measure(figures, failures, ("read_snm",), lambda: snm(self.read_q, self.read_qb))
         _measure(figures, failures, ("hold_snm",), lambda: snm(self.hold_q, self.hold_qb))
@@ -675,8 +677,7 @@ class MismatchDeck:
         if self.part == "read":
             q, qb = f"v(x{index}.q)", f"v(x{index}.qb)"
             try:
-                return butterfly.square(self.read_q[q], self.read_q[qb], self.read_qb[qb], self.read_qb[q],
-                                        third_state=True), ""
+                return butterfly.square(self.read_q[q], self.read_q[qb], self.read_qb[qb], self.read_qb[q]), ""
             except butterfly.ButterflyError as error:
                 return None, f"read_snm: {error}"
         if self.part == "current":

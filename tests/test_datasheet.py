@@ -94,6 +94,58 @@ def test_tables_of_the_full_case():
     assert "at commit 0123abc in a tree with uncommitted changes, simulated" in noted
 
 
+def test_margins_of_the_full_case():
+    text = datasheet.render(FULL, full(), COMMAND, "0123abc")
+    assert ".. list-table:: Worst figure and margin of each row with a limit\n" in text
+    assert ("   * - read_snm\n     - 0.3274\n     - sf, 125 C\n     - at least 0.12 V\n     - 0.2074\n     - V\n"
+            "     - met\n") in text
+    assert ("   * - drv\n     - 0.421\n     - fs, 125 C, sample 16\n     - at most 0.45 V\n     - 0.0290\n     - V\n"
+            "     - met\n") in text
+    assert "   * - read_snm_3sigma\n     - 0.2802\n     - sf, 125 C, mean less three sigma of 40 samples\n" in text
+    assert "   * - cell_area\n     - 7.208\n     - the bounding box of dense6t_cell\n     - at most 8 um2\n" in text
+    margins = text[text.index("Worst figure and margin"):text.index("Figures at each corner")]
+    assert "hold_snm" not in margins and "pattern" not in margins
+
+
+@pytest.mark.parametrize("old, new, row, margin", [
+    ("read_snm,sf temp=125,0.327355", "read_snm,sf temp=125,0.119999", "read_snm", -1e-6),
+    ("read_snm,sf temp=125,0.327355", "read_snm,sf temp=125,0.120001", "read_snm", 1e-6),
+    ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.451", "drv", -0.001),
+    ("drv,fs temp=125 sample 16,0.421", "drv,fs temp=125 sample 16,0.449", "drv", 0.001),
+])
+def test_margin_just_either_side_of_a_limit(tmp_path, old, new, row, margin):
+    found = rows_of(edited(tmp_path, (old, new)))[row]
+    assert found.margin() == pytest.approx(margin, abs=1e-9)
+    assert found.status() == ("met" if margin > 0 else "not met")
+
+
+@pytest.mark.parametrize("lows", [("0.21", "0.2"), ("0.2", "0.21")])
+def test_margin_of_a_three_sigma_row_takes_the_least_condition_in_both_orders(tmp_path, lows):
+    sf, ff = (f'"{corner} temp=125, 3sigma of 40 samples",' for corner in ("sf", "ff"))
+    path = edited(tmp_path, (sf + "0.2801535830698497", sf + lows[0]), (ff + "0.31005837835744815", ff + lows[1]))
+    value, where = rows_of(path)["read_snm_3sigma"].worst()
+    assert value == 0.2
+    assert where == f"{'ff' if lows[1] == '0.2' else 'sf'}, 125 C, mean less three sigma of 40 samples"
+
+
+@pytest.mark.parametrize("highs", [("0.39", "0.4"), ("0.4", "0.39")])
+def test_margin_of_a_three_sigma_row_under_a_max_takes_the_greatest_condition_in_both_orders(tmp_path, highs):
+    row = dict(spec.read(CONFIG).rows["read_snm_3sigma"])
+    del row["min"]
+    row["max"] = 0.38
+    sf, ff = (f'"{corner} temp=125, 3sigma of 40 samples",' for corner in ("sf", "ff"))
+    path = edited(tmp_path, (sf + "0.3508101669301503", sf + highs[0]), (ff + "0.38153837164255183", ff + highs[1]))
+    found = rows_of(path, dense6t("write_butterfly", rows={"read_snm_3sigma": row}))["read_snm_3sigma"]
+    value, where = found.worst()
+    assert value == 0.4 and found.margin() == pytest.approx(-0.02)
+    assert where == f"{'sf' if highs[0] == '0.4' else 'ff'}, 125 C, mean plus three sigma of 40 samples"
+
+
+def test_margin_of_a_row_without_a_limit_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row hold_snm has no limit"):
+        rows_of(FULL)["hold_snm"].worst()
+
+
 @pytest.mark.parametrize("row, folder", [
     ("read_snm", "butterfly/sf_temp_125"),
     ("read_snm_mismatch", "butterfly/sf_temp_125_sample_29"),

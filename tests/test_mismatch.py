@@ -17,7 +17,8 @@ from coasize.sizing import Sizing
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mismatch"
 
-DENSE6T = Sizing(name="dense6t", pullup_width=0.42, access_width=0.56, pulldown_width=1.12)
+DENSE6T = Sizing(name="dense6t", pullup_width=0.42, access_width=0.465, pulldown_width=0.745,
+                 pulldown_flavour="lvt", access_flavour="lvt")
 SF_HOT = simulate.Condition("sf", "sf", 125.0, 1.8)
 SS_HOT = simulate.Condition("ss", "ss", 125.0, 1.8)
 FS_HOT = simulate.Condition("fs", "fs", 125.0, 1.8)

@@ -18,7 +18,7 @@ from coasize import netlist, sweep  # noqa: E402
 from coasize.measure import butterfly, ncurve, write  # noqa: E402
 from coasize.sizing import Sizing  # noqa: E402
 
-DENSE = "cell_420_560_1120_150_svt_svt"
+DENSE = "cell_420_465_745_150_lvt_lvt"
 
 # the CI sweep against signoff sim, as issue 9 sets them
 VOLTS = {"read_snm": 2e-3, "hold_snm": 2e-3, "write_margin": 5e-3}
@@ -39,7 +39,7 @@ def ci_lines(tmp_path_factory):
     runs = tmp_path_factory.mktemp("runs")
     found = sweep.read(ROOT / "sweeps" / "ci.toml", root=ROOT)
     summary = sweep.run(found, root=ROOT, runs=runs, workers=2, out=io.StringIO(), progress=False)
-    assert summary["simulated"] == 3 and summary["over_area"] == 1
+    assert summary["simulated"] == 4 and summary["over_area"] == 1
     with open(runs / "ci" / "candidates.csv") as stream:
         return list(csv.DictReader(stream))
 
@@ -144,10 +144,10 @@ def test_cut_write_sweep_meets_the_bench(ci_lines, tmp_path, index):
     compare(ours, theirs, {"write_margin": CUT_VOLTS["write_margin"]}, {}, f"{key} at sf and 125 C")
 
 
-EIGHT_MISS = pytest.mark.xfail(
-    strict=True, reason="listed miss: in a write deck of eight, this lvt cell at sf and -40 C flips at BL = 0.969 V, "
-                        "8 mV above the bench and its deck of four; a flip near the end of the old state comes "
-                        "early or not with the numerical noise that the waiting cells bring")
+FLIPPED_BACK_MISS = pytest.mark.xfail(
+    strict=True, reason="listed miss: with the gate edge in the junction perimeters, the write bench's own sweep "
+                        "of this lvt cell alone at sf and -40 C has it flip at BL = 0.951 V and back at 0.950 V, so "
+                        "coasize.post write stops with an error; the sweep's probe in the deck of two gives a margin")
 
 
 def sizing_of(name):
@@ -160,10 +160,11 @@ def sizing_of(name):
 # deck's first cell is the probed one
 @pytest.mark.parametrize("deck", [
     pytest.param(("cell_420_700_1400_150_lvt_lvt", "cell_420_700_1400_150_svt_svt"), id="2mV-steps-flipped-7mV-early"),
-    pytest.param(("cell_420_560_1230_150_lvt_lvt", "cell_420_560_1230_150_svt_svt"), id="flipped-and-back-in-two"),
+    pytest.param(("cell_420_560_1230_150_lvt_lvt", "cell_420_560_1230_150_svt_svt"), id="flipped-and-back-in-two",
+                 marks=FLIPPED_BACK_MISS),
     pytest.param(("cell_420_700_1400_150_lvt_lvt", "cell_420_560_895_150_svt_lvt", "cell_420_560_895_150_svt_svt",
                   "cell_420_700_1120_150_lvt_lvt", "cell_420_700_1120_150_svt_svt", "cell_420_700_1260_150_lvt_lvt",
-                  "cell_420_700_1260_150_svt_svt", "cell_420_700_1400_150_svt_svt"), id="eight", marks=EIGHT_MISS),
+                  "cell_420_700_1260_150_svt_svt", "cell_420_700_1400_150_svt_svt"), id="eight"),
 ])
 def test_probed_write_margin_meets_the_bench(tmp_path, deck):
     condition = sweep.simulate.Condition("sf", "sf", -40.0, 1.8)

@@ -15,7 +15,7 @@ from coasize import retention, simulate, spec, sweep
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sweep_drv"
 
-DENSE = "cell_420_560_1120_150_svt_svt"
+DENSE = "cell_420_465_745_150_lvt_lvt"
 OTHER = "cell_420_560_895_150_svt_svt"
 
 # the sweep's DRV against signoff sim's, as the DRV issue sets it
@@ -30,12 +30,17 @@ specification = ["signoff/dense6t.limits.toml", "signoff/dense6t.rows.toml"]
 stages = ["nominal"]
 deck_size = 4
 
-[axes]
-pullup_width = [0.42]
-cell_ratio = [1.6, 2.0]
-pullup_ratio = [0.75]
-pulldown_flavour = ["svt"]
-access_flavour = ["svt"]
+[[candidate]]
+pullup_width = 0.42
+access_width = 0.465
+pulldown_width = 0.745
+pulldown_flavour = "lvt"
+access_flavour = "lvt"
+
+[[candidate]]
+pullup_width = 0.42
+access_width = 0.56
+pulldown_width = 0.895
 """
 
 CONDITION = """
@@ -146,7 +151,7 @@ def test_drv_row_is_judged_in_the_nominal_stage_and_its_samples_are_not_screened
             "stage out") in printed
     assert re.search(r"DRV: 2 of 2 candidates meet the other nominal rows and were bisected at 1 conditions, "
                      r"in 1 of the decks, of which 0 reruns and 0 reused, [0-9.]+ CPU s; 0 failed", printed)
-    assert "worst DRV without mismatch: 0.08" in printed
+    assert f"worst DRV without mismatch: 0.108 V, {DENSE} at sf, 125 C" in printed
 
 
 def shorted(monkeypatch, key, line):
@@ -173,7 +178,7 @@ def test_candidate_whose_bisection_fails_marks_only_itself(tmp_path, monkeypatch
     assert other["reason"] == "drv: the cell has lost its state at 600 mV, the upper end"
     assert other["drv"] == ""
     assert float(other["read_snm"]) > 0
-    assert dense["status"] == "ok" and float(dense["drv"]) == 0.083
+    assert dense["status"] == "ok" and float(dense["drv"]) == 0.108
     assert summary["meet_nominal"] == 1
 
 
@@ -197,7 +202,7 @@ def test_deck_that_ngspice_cannot_load_is_split_and_fails_its_candidate_alone(tm
     # the sessions that failed to start have stopped their ngspice, while other tests' runs may go on
     assert sessions and all(session.process.poll() is not None for session in sessions)
     assert not {session.process.pid for session in sessions} & simulate.RUNNING
-    assert dense["status"] == "ok" and float(dense["drv"]) == 0.083
+    assert dense["status"] == "ok" and float(dense["drv"]) == 0.108
 
 
 def test_run_that_raises_at_a_step_fails_the_deck_without_done(tmp_path, monkeypatch):
