@@ -7,5 +7,7 @@ stages = ["nominal"]
 
 [[candidate]]
 pullup_width = 0.42
-access_width = 0.56
-pulldown_width = 1.12
+access_width = 0.465
+pulldown_width = 0.745
+pulldown_flavour = "lvt"
+access_flavour = "lvt"

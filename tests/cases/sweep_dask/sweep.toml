@@ -8,10 +8,10 @@ deck_size = 2
 
 [axes]
 pullup_width = [0.42]
-cell_ratio = [1.4, 2.0]
-pullup_ratio = [0.75]
-pulldown_flavour = ["svt"]
-access_flavour = ["svt"]
+cell_ratio = [1.6, 2.0]
+pullup_ratio = [0.9]
+pulldown_flavour = ["lvt"]
+access_flavour = ["lvt"]
 length = 0.15
 
 [[condition]]
