@@ -308,6 +308,8 @@ def measured(path, values, specification):
                 raise DatasheetError(f"{path} line {held[0].line}: values of {name}, whose figure "
                                      f"{spec_row['figure']} comes from no bench or cell of {specification.path}")
             row.reason = f"{specification.path} has no bench or cell named {spec_row['figure'].split('.')[0]}"
+        elif not held and row.stretch:
+            row.reason = f"{path} holds no value of this stretch row, and the spec check's notes say why"
         elif not held:
             raise DatasheetError(f"{path} has no {name}, which {row.file} names")
         else:

@@ -9,6 +9,8 @@ dense6t is the dense six-transistor SRAM bitcell of coasize for SKY130. It holds
 Sizing
 ~~~~~~
 
+dense6t is cell_420_465_745_150_lvt_lvt, rank 2 of the dense set of ``coasize sweep sweeps/default.toml -j 7`` at commit de1c280, whose dense and fast sets stand in doc/dense6t_sets.md. The project takes the first member of the dense set that passes every row over samples by at least twice the spread between the sweep's draw and signoff's. Rank 1, cell_420_465_650_150_lvt_lvt at 6.05 um2, met drv over its samples by 32 mV, 1.73 spreads. Rank 2 has its least margin at drv too, 49 mV or 2.45 spreads. Its drawn cell is 6.29 um2, 13% less than the 7.21 um2 of the 0.42/0.56/1.12 um svt cell that dense6t was before the sweep chose it.
+
 The sizing comes from cells/dense6t/sizing.toml. Every device has the same length.
 
 .. list-table::
@@ -22,35 +24,35 @@ The sizing comes from cells/dense6t/sizing.toml. Every device has the same lengt
      - 0.42 um
    * - access width, PG0 and PG1
      - WPG
-     - 0.56 um
+     - 0.465 um
    * - pull-down width, PD0 and PD1
      - WPD
-     - 1.12 um
+     - 0.745 um
    * - length of every device
      - L
      - 0.15 um
    * - pull-up ratio WPU / WPG
      - PR
-     - 0.75
+     - 0.9
    * - cell ratio WPD / WPG
      - CR
-     - 2.0
+     - 1.6
    * - pull-down flavour
      -
-     - svt, sky130_fd_pr__nfet_01v8
+     - lvt, sky130_fd_pr__nfet_01v8_lvt
    * - access flavour
      -
-     - svt, sky130_fd_pr__nfet_01v8
+     - lvt, sky130_fd_pr__nfet_01v8_lvt
    * - pull-up device
      -
      - sky130_fd_pr__pfet_01v8
 
-``coasize netlist`` writes the schematic cells/dense6t/dense6t_cell.spice from this file, with the drain and source areas and perimeters of each device taken from the drawn diffusion.
+``coasize netlist`` writes the schematic cells/dense6t/dense6t_cell.spice from this file, with the drain and source areas and perimeters of each device taken from the drawn diffusion. Since commit 031c421 each perimeter includes the gate edge, as the kit's models take it with permod = 1 and Magic's extraction writes it, and tests/test_junctions.py holds every device's ad, as, pd and ps against the extracted netlist of the same cell.
 
 Layout
 ~~~~~~
 
-The cell is 2.46 um wide and 2.93 um high, as laid out by the plan in coasize/layout/bitcell.py. Its bounding box is 7.2078 um2, the figure dense6t_cell.area_um2 that sign-off reads from the layout.
+The cell is 2.46 um wide and 2.555 um high, as laid out by the plan in coasize/layout/bitcell.py. Its bounding box is 6.2853 um2, the figure dense6t_cell.area_um2 that sign-off reads from the layout.
 
 .. image:: dense6t_cell.png
    :alt: layout of dense6t_cell
@@ -99,56 +101,11 @@ Ports
 Operation conditions and results
 --------------------------------
 
-Sign-off simulates each testbench on the netlist extracted from the layout, at the corners, temperatures and mismatch samples that the specification names. The specification is signoff/dense6t.toml with the files it includes, the locked limits of signoff/dense6t.limits.toml and the project's own rows of signoff/dense6t.rows.toml. A row must hold at each of its conditions, apart from a 3sigma row, which is judged at the mean less three sigma of its samples, and a stretch row, which gates nothing. The limit rows that no testbench measures yet stand in signoff/pending.
-
-The PDK's corner sections are named against the behaviour of the devices in the extracted dense6t. In the section sf the cell behaves as fast NMOS with slow PMOS, and in fs as slow NMOS with fast PMOS. The pull-up currents below show the PMOS side of it. The NMOS side comes from ``signoff sim signoff/dense6t.toml currents --corner CORNER --at temp=-40,27,125`` on the extracted cell at commit e5466a0, whose read current at 125 C was 188.8 uA at sf against 146.2 uA at fs.
-
-Lone devices of the cell's sizes skew the same way. scripts/device_currents.py simulates a pull-down, an access device and a pull-up with the sizes and diffusion of PD0, PG0 and PU0 in the schematic, in each section of the kit without mismatch, with gate and drain at one bias, and compares each section with tt at the same temperature and bias. At 1.8 V and at 0.3 V, and at -40, 27 and 125 C alike, sf gives fast NMOS with slow PMOS and fs slow NMOS with fast PMOS, the reverse of what the comments in the kit's sky130.lib.spice say of these sections. The table holds its currents at 125 C from its run at commit fd61a17, which wrote all of them to scripts/device_currents.txt.
-
-.. list-table:: Drain current of lone devices at 125 C, gate and drain at the bias
-   :header-rows: 1
-   :stub-columns: 1
-
-   * - Section
-     - Pull-down at 1.8 V (uA)
-     - Pull-up at 1.8 V (uA)
-     - Pull-down at 0.3 V (nA)
-     - Pull-up at 0.3 V (nA)
-     - Behaves as
-   * - tt
-     - 471.1
-     - 84.89
-     - 3.862
-     - 43.08
-     - typical NMOS with typical PMOS
-   * - ss
-     - 404.2
-     - 66.59
-     - 1.479
-     - 15.06
-     - slow NMOS with slow PMOS
-   * - ff
-     - 550.2
-     - 106.7
-     - 9.385
-     - 121.9
-     - fast NMOS with fast PMOS
-   * - sf
-     - 507.8
-     - 67.65
-     - 12.46
-     - 6.9
-     - fast NMOS with slow PMOS
-   * - fs
-     - 434.8
-     - 101.9
-     - 1.178
-     - 238.6
-     - slow NMOS with fast PMOS
+Sign-off simulates each testbench on the netlist extracted from the layout, at the corners, temperatures and mismatch samples that the specification names. The specification is signoff/dense6t.toml with the files it includes, the locked limits of signoff/dense6t.limits.toml and the project's own rows of signoff/dense6t.rows.toml. A row must hold at each of its conditions, apart from a 3sigma row, which is judged at the mean less three sigma of its samples under a lower limit and at the mean plus three sigma under an upper one, and a stretch row, which gates nothing. The limit rows that no testbench measures yet stand in signoff/pending.
 
 ``make datasheet`` runs the spec check of sign-off, copies its spec/values.csv to doc/dense6t_values.csv and writes the tables below from that copy and the specification with ``coasize datasheet``. tests/test_datasheet.py checks that the committed tables are what the command writes from the committed copy.
 
-``make datasheet`` stops where sign-off fails. The run at commit 1ebdc4c that made the tables below passed the target through, with every row that has a figure met and the row pattern open. Its values are those of the run at commit 1263a69 to the last digit, which had the bisection's lower end at 50 mV.
+``make datasheet`` stops where sign-off fails. The run that made the tables below, whose command and commit open them, passed the target through, with every row that has a figure met and the row pattern open. The table Margins gives the worst figure of every row with a limit and how far it lies inside. The stretch row write_noise_margin has no figure in this run. At sf and -40 C and at sf and 27 C the write butterfly gap of the lvt cell widens from its crossing to the end of the forced range, the post finds no neck there, and signoff then writes no value of the row (doc/design_review.rst, case 17).
 
 .. include:: dense6t_values.rst
 
@@ -172,11 +129,6 @@ The curves come from the same run as the tables. ``make datasheet`` draws each w
 
    The falling BL sweep at |write_margin least|, where write_margin is least, with q and qb against BL and the write margin marked.
 
-.. figure:: dense6t_write_butterfly.png
-   :alt: write butterfly of dense6t where write_noise_margin is least
-
-   The write butterfly at |write_noise_margin least|, where write_noise_margin is least, with BL at ground and the square of the write noise margin.
-
 .. figure:: dense6t_ncurve.png
    :alt: read N-curve of dense6t where write_trip_current is least
 
@@ -187,7 +139,7 @@ Data retention
 
 The data retention voltage (DRV) is the lowest supply at which the cell in hold keeps its state. The testbench retention.sp draws the hold butterfly, and ``python3 -m coasize.retention`` bisects the supply in whole millivolts from 20 mV to 600 mV. A supply where the two curves cross three times holds, one where they cross once has lost the state, and the DRV is the lowest supply seen to hold. Each run folder keeps the steps of its bisection in retention.csv. The drv table above gives the greatest of the 40 samples at each condition, and the greatest of all is |drv greatest|.
 
-Sign-off gives sample N the seed N at every condition, and sample 11 holds the greatest DRV at six of the eight conditions.
+Sign-off gives sample N the seed N at every condition. No sample holds the greatest DRV everywhere: sample 39 does at three of the eight conditions, samples 14 and 36 at two each and sample 1 at one. The row drv_3sigma judges the 40 samples at fs and 125 C, where their mean plus three sigma is greatest.
 
 .. figure:: dense6t_drv_histogram.png
    :alt: DRV of the 40 mismatch samples of dense6t at the condition that holds the greatest
@@ -199,7 +151,55 @@ Sign-off gives sample N the seed N at every condition, and sample 11 holds the g
 
    The smaller hold lobe of the extracted cell without mismatch against the supply on 10 mV steps from 20 mV to 600 mV, at each corner at -40 C (dashed) and 125 C, with the DRV of each condition's bisection as a dot and the limit dotted.
 
-``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv at commit 13f00d2 with scripts/drv_curve.py. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 8`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.55 mV for each mV of supply between 0.40 V and 0.45 V at fs and 125 C, whose nominal DRV of 0.392 V is the highest of the ten conditions. There the lobe is 32.7 mV at 0.45 V.
+``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv with scripts/drv_curve.py, at the commit that the first line of the CSV file names. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 8`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.56 mV for each mV of supply between 0.40 V and 0.45 V at fs and 125 C, whose nominal DRV of 0.348 V is the highest of the ten conditions. There the lobe is 56.5 mV at 0.45 V.
+
+Corner sections
+~~~~~~~~~~~~~~~
+
+The PDK's corner sections are named against the behaviour of the devices in the extracted dense6t. In the section sf the cell behaves as fast NMOS with slow PMOS, and in fs as slow NMOS with fast PMOS. The pull-up currents below show the PMOS side of it. The NMOS side shows in the read current of ``signoff sim signoff/dense6t.toml currents --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0`` on the extracted cell, 174.23 uA at sf against 136.29 uA at fs at 125 C (doc/dense6t_currents.txt, which names the commit).
+
+Lone devices of the cell's sizes skew the same way. scripts/device_currents.py simulates a pull-down, an access device and a pull-up with the sizes and diffusion of PD0, PG0 and PU0 in the schematic, in each section of the kit without mismatch, with gate and drain at one bias, and compares each section with tt at the same temperature and bias. At 1.8 V and at 0.3 V, and at -40, 27 and 125 C alike, sf gives fast NMOS with slow PMOS and fs slow NMOS with fast PMOS, the reverse of what the comments in the kit's sky130.lib.spice say of these sections. The table holds its currents at 125 C from its run at commit e04cae9, on the lvt pull-down and access devices of the new sizing, which wrote all of them to scripts/device_currents.txt.
+
+.. list-table:: Drain current of lone devices at 125 C, gate and drain at the bias
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Section
+     - Pull-down at 1.8 V (uA)
+     - Pull-up at 1.8 V (uA)
+     - Pull-down at 0.3 V (nA)
+     - Pull-up at 0.3 V (nA)
+     - Behaves as
+   * - tt
+     - 348.7
+     - 84.89
+     - 13.81
+     - 43.08
+     - typical NMOS with typical PMOS
+   * - ss
+     - 291.5
+     - 66.59
+     - 4.065
+     - 15.07
+     - slow NMOS with slow PMOS
+   * - ff
+     - 413.7
+     - 106.7
+     - 47.75
+     - 121.9
+     - fast NMOS with fast PMOS
+   * - sf
+     - 379.5
+     - 67.65
+     - 59.35
+     - 6.903
+     - fast NMOS with slow PMOS
+   * - fs
+     - 317.8
+     - 101.9
+     - 3.048
+     - 238.6
+     - slow NMOS with fast PMOS
 
 Testbenches
 -----------

@@ -141,6 +141,20 @@ def test_margin_of_a_three_sigma_row_under_a_max_takes_the_greatest_condition_in
     assert where == f"{'sf' if highs[0] == '0.4' else 'ff'}, 125 C, mean plus three sigma of 40 samples"
 
 
+@pytest.mark.parametrize("name, absent", [("write_noise_margin", True), ("write_margin", False)])
+def test_a_row_without_values_is_listed_if_stretch_and_fails_if_bound(tmp_path, name, absent):
+    text = FULL.read_text()
+    path = tmp_path / "values.csv"
+    path.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith(f"{name},")))
+    if absent:
+        row = rows_of(path)[name]
+        assert row.kind == "absent" and "holds no value of this stretch row" in row.reason
+        assert f"   * - {name}\n     - stretch row\n" in datasheet.render(path, full(), COMMAND, "0")
+    else:
+        with pytest.raises(datasheet.DatasheetError, match=f"has no {name}, which"):
+            rows_of(path)
+
+
 def test_margin_of_a_row_without_a_limit_fails():
     with pytest.raises(datasheet.DatasheetError, match="row hold_snm has no limit"):
         rows_of(FULL)["hold_snm"].worst()

@@ -4,7 +4,7 @@ coasize sizes six-transistor SRAM bitcells for the SKY130 process. It sweeps the
 
 ## Design
 
-The tool is to be proven on two cells, each drawn as a bitcell, a strap cell and an 8x8 tile and signed off after extraction. So far the bitcell and the strap cell of dense6t are drawn and signed off after extraction. Its tile and the whole of retention6t are not built, and signoff/pending lists them.
+The tool is to be proven on two cells, each drawn as a bitcell, a strap cell and an 8x8 tile and signed off after extraction. So far the bitcell and the strap cell of dense6t are drawn. The bitcell passes every check of sign-off after extraction. The strap passes drc, pex and lef, while signoff's lvs refuses its schematic, which holds no device, so its lvs item is an open 'tool:' row of signoff/pending and `signoff run signoff/dense6t.toml` ends in SIGNOFF OPEN. The tile of dense6t and the whole of retention6t are not built, and signoff/pending lists them.
 
 | Design | Purpose | Sizing file |
 |---|---|---|
@@ -34,13 +34,13 @@ A sizing file names the design and the PDK and gives the widths in um. All devic
 | name | design name | dense6t |
 | kit | PDK name, only sky130 | sky130 |
 | [sizing] pullup_width | WPU | 0.42 |
-| [sizing] access_width | WPG | 0.56 |
-| [sizing] pulldown_width | WPD | 1.12 |
+| [sizing] access_width | WPG | 0.465 |
+| [sizing] pulldown_width | WPD | 0.745 |
 | [sizing] length | length of every device, 0.15 if left out | 0.15 |
-| [sizing] pulldown_flavour | svt (nfet_01v8) or lvt (nfet_01v8_lvt), svt if left out | svt |
-| [sizing] access_flavour | as pulldown_flavour | svt |
+| [sizing] pulldown_flavour | svt (nfet_01v8) or lvt (nfet_01v8_lvt), svt if left out | lvt |
+| [sizing] access_flavour | as pulldown_flavour | lvt |
 
-So dense6t has PR = 0.75 and CR = 2.0. The PDK's rules apply to every sizing, with widths and length on the 5 nm grid, no width under 0.42 um and no length under 0.15 um. The top level of the file holds only name, kit and the table [sizing]. A sizing file that breaks one of these rules, lacks a key, holds a key or table that coasize does not know, is not UTF-8 text or cannot be read stops coasize with exit code 2 and a message that names the key, the table or the file.
+So dense6t has PR = 0.9 and CR = 1.6. It is cell_420_465_745_150_lvt_lvt of the default sweep, the first member of its dense set at commit de1c280 that passes every row over samples by at least two spreads between draws (Sweep, Selection). Until commit b3cbb11 dense6t was 0.42/0.56/1.12 um with svt devices, the sizing chosen before the tool existed. The PDK's rules apply to every sizing, with widths and length on the 5 nm grid, no width under 0.42 um and no length under 0.15 um. The top level of the file holds only name, kit and the table [sizing]. A sizing file that breaks one of these rules, lacks a key, holds a key or table that coasize does not know, is not UTF-8 text or cannot be read stops coasize with exit code 2 and a message that names the key, the table or the file.
 
 ## Commands
 
@@ -103,7 +103,7 @@ Each candidate is drawn by the layout generator in memory, and the bounding box 
 
 ### Decks
 
-For each condition the sweep writes two kinds of deck, forced decks of up to deck_size candidates and write decks of four, and after them retention decks of four (see DRV), each candidate one instance of a subcircuit named from its sizing (cell_420_560_1120_150_svt_svt is dense6t) whose devices carry the drain and source areas and perimeters of the drawn layout. The models are the corner's files included directly, as signoff loads them, once per deck. Like the benches, a deck drives its instances through the analyses in turn with `alter`, with the benches' forcing ranges, forcing resistors and options.
+For each condition the sweep writes two kinds of deck, forced decks of up to deck_size candidates and write decks of four, and after them retention decks of four (see DRV), each candidate one instance of a subcircuit named from its sizing (cell_420_465_745_150_lvt_lvt is dense6t) whose devices carry the drain and source areas and perimeters of the drawn layout. The models are the corner's files included directly, as signoff loads them, once per deck. Like the benches, a deck drives its instances through the analyses in turn with `alter`, with the benches' forcing ranges, forcing resistors and options.
 
 | Deck | Analysis | Figures | Points, sweep | Bench |
 |---|---|---|---|---|
@@ -113,11 +113,11 @@ For each condition the sweep writes two kinds of deck, forced decks of up to dec
 | write, four candidates | write sweep of BL from VDD to 0 V, one candidate at a time, then a window of 60 mV from the last point before the flip | write_margin | 184 on steps of 10 mV, and 64 on steps of 1 mV | write.sp, 1804, steps of 1 mV |
 | retention, four candidates | hold butterflies, each cell at a supply of its own, bisected by coasize.retention | drv | 401 a sweep, about 12 pairs of sweeps | retention.sp through coasize.retention, the same |
 
-The figures come from the functions of coasize/measure that the benches' posts use. tests/test_sweep_ci.py holds the forced sweeps' coarser steps against the benches' fine sweeps for the three candidates of sweeps/ci.toml at sf and 125 C, read and hold SNM within 0.5 mV, the N-curve's voltages within 1 mV and its currents within 0.2%. It holds the write margins within 0.5 mV of the bench for the same three and for three write decks at sf and -40 C that the default sweep found hard, one of them a listed miss (below). Over the 1500 lines at 1.8 V of the default sweep, the write margins from the window equalled those of full 1 mV sweeps run in decks of two, one cell at a time, in 1499 lines. In the last, the full sweep flipped and came back, and the window measured 0.937 V, which the bench gives too. The forced decks run with reltol = 1e-6, since with ngspice's 1e-3 a cell's read SNM moved in its sixth digit when other cells joined its deck, and the operating points with the bench's 1e-3.
+The figures come from the functions of coasize/measure that the benches' posts use. tests/test_sweep_ci.py holds the forced sweeps' coarser steps against the benches' fine sweeps for the three candidates of the axes of sweeps/ci.toml at sf and 125 C, read and hold SNM within 0.5 mV, the N-curve's voltages within 1 mV and its currents within 0.2%. It holds the write margins within 0.5 mV of the bench for the same three and for three write decks at sf and -40 C that the default sweep found hard, one of them a listed miss (below). Over the 1500 lines at 1.8 V of the default sweep, before its decks took the gate edge into the junction perimeters (commit 031c421), the write margins from the window equalled those of full 1 mV sweeps run in decks of two, one cell at a time, in 1499 lines. In the last, the full sweep flipped and came back, and the window measured 0.937 V, which the bench gave too. The forced decks run with reltol = 1e-6, since with ngspice's 1e-3 a cell's read SNM moved in its sixth digit when other cells joined its deck, and the operating points with the bench's 1e-3.
 
 Each write sweep moves one cell while the other cells of its deck wait at BL = VDD. The write sweep is where batching failed. When the cells of a deck shared one write sweep, a step at which one cell flipped could fall back to gmin stepping from scratch, and cells far from their own flip then changed state too, up to 0.27 V early at fs and 125 C in a deck of eight. In the default sweep without its study supplies, write decks of four cost 0.18 CPU seconds a cell and decks of eight 0.23, as the waiting cells are solved at every step. A sweep on 10 mV steps finds where the cell flips, and a window on the bench's 1 mV steps from the last coarse point before the flip measures the margin, found by the ngspice control script itself. The window's step is the bench's, since on 2 mV steps one lvt cell at sf and -40 C flipped 7 mV above the bench's write margin. A window that ends before the flip, where the coarse sweep had flipped, fails the figure. The DC step's Newton limit is raised to 1000 iterations, so that a step at a flip converges from the point before it more often than it falls back.
 
-A flip that comes close to the end of the old state is sensitive to numerical noise, since a step can leave the shrinking basin of the old state before the state ends, and so comes early, never late. The lvt cell above flipped at 0.961 V in its write deck of four and in the bench, and at 0.969 V in a deck of eight (a listed miss in tests/test_sweep_ci.py). The lower figure is the nearer one.
+A flip that comes close to the end of the old state is sensitive to numerical noise, since a step can leave the shrinking basin of the old state before the state ends, and so comes early, never late. Before commit 031c421 the lvt cell above flipped at 0.961 V in its write deck of four and in the bench, and at 0.969 V in a deck of eight, a listed miss then. With the gate edge in the perimeters the deck of eight meets the bench. Now the write bench's own sweep of cell_420_560_1230_150_lvt_lvt alone at sf and -40 C flips at BL = 0.951 V and back at 0.950 V, so its post stops with an error while the sweep's probe gives a margin, and that deck is the listed miss of tests/test_sweep_ci.py.
 
 Both the write sweeps and benches/dense6t/write.sp start three steps above their first measured point with the cell held in q = 1 through 1 kOhm on the first two. Without the hold, an lvt cell at sf and 125 C fell into its mirror state at the second point of the sweep and back at the third, and the bench could not measure it. Standby leakage is taken in the state q = 1, the mirror of the bench's q = 0, which gives the same current for the symmetric cell without mismatch, and a leakage operating point that is not in that state fails the figure.
 
@@ -137,18 +137,18 @@ Every cell of a deck is solved at every step of the others, and a step at which 
 
 | Check | Run | Result |
 |---|---|---|
-| dense6t in the sweep against `signoff sim signoff/dense6t.toml retention --schematic --samples 0 --at temp=-40,125`, within 2 mV | tests/test_sweep_drv.py at 92e0694 | equal at all 8 conditions (below) |
-| the CI sweep's decks of three against decks of one, to the mV | tests/test_sweep_ci.py at 92e0694 | equal at its 3 conditions |
+| dense6t in the sweep against `signoff sim signoff/dense6t.toml retention --schematic --samples 0 --at temp=-40,125`, within 2 mV | tests/test_sweep_drv.py at b8437f9 | equal at all 8 conditions (below) |
+| the CI sweep's decks against decks of one, to the mV | tests/test_sweep_ci.py at b8437f9 | equal at its 3 conditions |
 | the 543 cells of the default sweep that finished in its retention decks, against decks of one | the earlier run of Cost | 538 equal, 5 apart by 1 mV |
 
 | dense6t DRV, V | -40 C | 125 C |
 |---|---|---|
-| ss | 0.084 | 0.210 |
-| ff | 0.116 | 0.252 |
-| sf (fast NMOS, slow PMOS) | 0.128 | 0.081 |
-| fs (slow NMOS, fast PMOS) | 0.300 | 0.392 |
+| ss | 0.044 | 0.150 |
+| ff | 0.059 | 0.167 |
+| sf (fast NMOS, slow PMOS) | 0.225 | 0.108 |
+| fs (slow NMOS, fast PMOS) | 0.263 | 0.348 |
 
-signoff starts ngspice with a .spiceinit of its own, which selects the compatibility mode hs a, while the sweep's decks run in ngspice's own mode. The figures without mismatch agree, as the table shows, but the two modes draw different mismatch. In tests/test_retention_second.py sample 1 at ss and -40 C has a DRV of 0.141 V in signoff's mode and 0.088 V without it, so the sweep's samples will not be signoff's.
+signoff starts ngspice with a .spiceinit of its own, which selects the compatibility mode hs a, while the sweep's decks run in ngspice's own mode. The figures without mismatch agree, as the table shows, but the two modes draw different mismatch. In tests/test_retention_second.py sample 1 of dense6t at ss and -40 C has a DRV of 0.088 V in signoff's mode and 0.080 V without it, so the sweep's samples will not be signoff's.
 
 A lower end of 50 mV was too high for cells with an lvt pull-down at ss and -40 C. Two such cells held at 50 mV, and a scan on 1 mV steps put their DRV at 42 mV and 44 mV, the same with gmin, abstol and the idle resistance lowered tenfold, so the lower end moved to 20 mV. test_lvt_pulldown_at_ss_and_cold_has_a_drv in tests/test_sweep_ci.py holds one of them at 42 mV.
 
@@ -232,7 +232,9 @@ With the mismatch and drv stages, the run folder also holds sets.md, which gives
 
 `coasize sweep sweeps/default.toml -j 7 --quiet` at commit 15ac638, on this machine's 8 cores with nothing else running, took 3 min 27 s, of which the sweep reported 205.9 s of wall time and 1300.1 CPU seconds of ngspice in 1578 decks. Its DRV stage took 285.0 CPU seconds (0.52 s a candidate and condition) in 136 retention decks, none of them reruns, for the 68 candidates that met the other nominal rows at 8 conditions. 543 of the 544 lines have a DRV, from 0.042 V (the lvt pull-downs at ss and -40 C) to 0.427 V (cell_500_555_775_150_svt_svt at fs, slow NMOS and fast PMOS, and 125 C), under the limit of 0.45 V. With the DRV, 67 of the 100 candidates meet every nominal row. An earlier run at commit 92e0694, with the bisection's lower end at 50 mV and 3 workers, failed the DRV of all 41 candidates with an lvt pull-down at ss and -40 C, and its 543 cells that finished in shared retention decks gave the same DRV in decks of one in 538 cases and 1 mV apart in 5, at 378.0 CPU seconds against 293.7 for the shared decks.
 
-`coasize sweep sweeps/default.toml -j 8 --quiet` with every stage, at commit 246d771 on this machine's 8 cores with nothing else running, reused the nominal and retention decks of the run above and took 17 min 59 s, of which the mismatch stage took 1060.7 s of wall time and 8069.4 CPU seconds in 4212 decks. It screened 12 candidates in set order, about 88 s and 670 CPU seconds each, of which the DRV over its samples took 7812.7 CPU seconds in all, 97%, the read SNM samples 124.6, the write margin samples 124.8 and the read current samples 7.2. 10 of the 12 met every row with samples, and the two that did not, cell_420_465_745_150_svt_svt and cell_420_465_835_150_svt_svt, left the dense set. Both sets hold 5 members. The dense set's first member is cell_420_465_650_150_lvt_lvt, 6.05 um2 against 7.21 um2 for dense6t, and the fast set's cell_420_700_1400_150_lvt_lvt.
+`coasize sweep sweeps/default.toml -j 8 --quiet` with every stage, at commit 246d771 on this machine's 8 cores with nothing else running, reused the nominal and retention decks of the run above and took 17 min 59 s, of which the mismatch stage took 1060.7 s of wall time and 8069.4 CPU seconds in 4212 decks. It screened 12 candidates in set order, about 88 s and 670 CPU seconds each, of which the DRV over its samples took 7812.7 CPU seconds in all, 97%, the read SNM samples 124.6, the write margin samples 124.8 and the read current samples 7.2. 10 of the 12 met every row with samples, and the two that did not, cell_420_465_745_150_svt_svt and cell_420_465_835_150_svt_svt, left the dense set. Both sets hold 5 members. The dense set's first member is cell_420_465_650_150_lvt_lvt, 6.05 um2 against 7.21 um2 for dense6t as it was then, and the fast set's cell_420_700_1400_150_lvt_lvt.
+
+The runs above at ba2a573, 15ac638 and 246d771 wrote their decks before commit 031c421, with junction perimeters that left out the gate edge, and so do scripts/benchmark_sweep.txt at bca279c and the write-window comparison of Decks. `.venv/bin/coasize sweep sweeps/default.toml -j 7` at commit de1c280, with the gate edge and the row drv_3sigma, ran from scratch on 8 cores and took 1313.6 s of wall time in all. Its nominal and DRV stages spent 1223.7 CPU seconds of ngspice, and its mismatch stage 1119.9 s of wall time and 7486.2 CPU seconds, which screened 12 candidates in 4212 decks, 7259.3 CPU seconds of them in the DRV over samples. 10 of the 12 met every row with samples, and both sets hold 5 members with the same first members as before. Its dense and fast sets, with the line that names the member to take, stand in doc/dense6t_sets.md, and dense6t is the dense set's choice (Selection).
 
 With the nominal stage run from scratch (205.9 s above), the whole sweep takes about 21 minutes on 8 cores, twice the goal of 10 minutes. The DRV over 40 samples at 8 conditions is the largest cost, since each sample is bisected alone, 12 hold butterflies of two 401-point sweeps, and at ss and -40 C most DC steps fall back to gmin stepping. It has not been cut yet. Starting each sample's bisection from a bracket around the candidate's nominal DRV, with the end checks kept, would save about two of its twelve steps.
 
@@ -240,7 +242,7 @@ With the nominal stage run from scratch (205.9 s above), the whole sweep takes a
 |---|---|---|
 | cell_420_465_835_150_svt_lvt at sf and -40 C | 1 | the hold butterfly at 0.165 V crosses 5 times. At 92e0694 the same cell crossed 5 times at 0.169 V, alone in its deck too |
 
-sweeps/ci.toml's 3 candidates cost 5.3 CPU seconds in 3 retention decks, and 8.4 CPU seconds with the nominal decks.
+At commit e04cae9 the 4 candidates that sweeps/ci.toml simulates cost 3.6 CPU seconds in 3 retention decks, and 6.1 CPU seconds with the nominal decks.
 
 `python scripts/benchmark_sweep.py` runs the first 32 candidates of the default sweep at its 15 conditions three ways and compares their figures within the CI sweep's tolerances. scripts/benchmark_sweep.txt holds its output at commit bca279c, with 7 runs at a time on this machine, where all three forms gave the same figures and no run failed.
 
@@ -270,7 +272,7 @@ The goal of the work order was 30 against the `.lib` form, and the engine reache
 
 `signoff run signoff/dense6t.toml` judges the built views of dense6t. The configuration includes the locked specification signoff/dense6t.limits.toml and the project's own rows in signoff/dense6t.rows.toml, and every limit is read from those two files. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2) fail `make signoff`. The testbenches' post scripts run with the python3 on PATH, which under `make signoff` is the venv's, since the system interpreter has no scipy.
 
-The project's own rows judge the cell under mismatch where the locked rows do not. read_snm_3sigma holds the read SNM of the 80 samples of read_snm_mismatch at the mean less three sigma, so that a weak cell fails on the spread of its samples and not only when one of them happens to fall under the limit. doc/design_review.rst gives the score of both fault entries over five more seeds, under which the three-sigma entry caught the faulted cell every time, once by only 8 mV. signoff judges a 3sigma row with a lower limit at the mean less three times the sample standard deviation (n - 1 in the divisor). In the run of doc/dense6t.rst that is 0.2802 V at sf and 125 C, and tests/test_datasheet.py holds the pair that signoff wrote against the mean and sigma of the 40 samples. write_margin_mismatch and read_current_mismatch take 40 samples each at the condition where a run over every corner and temperature found the figure least. write_noise_margin is a stretch row, printed beside the write margin and judged against nothing, since the specification gives it no limit.
+The project's own rows judge the cell under mismatch where the locked rows do not. read_snm_3sigma holds the read SNM of the 80 samples of read_snm_mismatch at the mean less three sigma, so that a weak cell fails on the spread of its samples and not only when one of them happens to fall under the limit. drv_3sigma holds the 40 DRV samples of the drv row at fs and 125 C at the mean plus three sigma, so that the row does not rest on the worst of one draw. doc/design_review.rst gives the score of every row with samples and of the three fault entries over five more seeds (section Score of the re-sized dense6t), under which every row passed and every entry was caught. signoff judges a 3sigma row with a lower limit at the mean less three times the sample standard deviation (n - 1 in the divisor). In the run of doc/dense6t.rst that is 0.1717 V at sf and 125 C, and tests/test_datasheet.py holds the pair that signoff wrote against the mean and sigma of the 40 samples. write_margin_mismatch and read_current_mismatch take 40 samples each at the condition where a run over every corner and temperature found the figure least. write_noise_margin is a stretch row, printed beside the write margin and judged against nothing, since the specification gives it no limit.
 
 The data retention voltage (DRV) is the lowest cell supply at which both lobes of the hold butterfly are open. The retention testbench is a command and not a plain deck, since each supply that it tries follows from the lobe at the one before. signoff starts `python3 -m coasize.retention benches/dense6t/retention.sp` once for each corner, temperature and sample. The command puts signoff's models and cells in front of the deck and runs ngspice in pipe mode (`ngspice -p`), which keeps the circuit and its mismatch draw while the command alters the supply between steps. Each step is a hold butterfly, WL at 0 V with BL, BLB and VPB at the cell supply, from two DC sweeps of 401 points that force q and then qb from 5% below 0 V to 5% above the supply. The bisection tries 0.02 V and 0.60 V first and then halves the bracket to 1 mV, which takes 12 steps. It decides on the sign of the smaller lobe and never interpolates, since the lobe rises steeply from zero. The command prints each step and `drv = ` the lowest supply that held, and writes the steps to retention.csv in its run folder.
 
@@ -290,9 +292,11 @@ Two inverters hold no state below 2 ln 2 kT/q, which is 28 mV at -40 C, so a cel
 | write_butterfly.sp | write_noise_margin | 15 |
 | currents.sp | read_current, standby_leakage, pullup_current, read_current_mismatch | 45, of which 40 samples |
 | ncurve.sp | write_trip_current | 15 |
-| retention.sp | drv | 320, 40 samples at each of 8 conditions |
+| retention.sp | drv, drv_3sigma | 320, 40 samples at each of 8 conditions, of which the 40 at fs and 125 C serve both rows |
 
-The spec check makes 545 runs. The faults check plants tests/faults/pulldown_to_access.patch twice, once for each of read_snm_mismatch and read_snm_3sigma, and makes 80 runs on each faulted copy after its rebuild.
+A butterfly that crosses five, seven or more times has a third stable state between the stored ones, which a weak cell shows under read bias. The butterfly post judges each stored state by the outer lobe beside it, while the sweep fails such a candidate and the retention command stops on it (doc/design_review.rst, case 16).
+
+The spec check makes 545 runs. The faults check plants tests/faults/pulldown_to_access.patch twice, once for each of read_snm_mismatch and read_snm_3sigma, and makes 80 runs on each faulted copy after its rebuild. It plants tests/faults/old_sizing.patch, which restores the svt sizing of 0.42/0.56/1.12 um, for drv_3sigma and makes 40 retention runs on that copy.
 
 Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI=true bash .ci/run` in two fresh clones of commit 25d2e68, one pinned to two cores with taskset (so `make signoff` ran with `-j 2`) and one on all eight cores of this machine. Neither clone had ../shared beside it, so lock had nothing to compare. The drv row alone is `signoff sim signoff/dense6t.toml retention --samples 40` in the working tree at the same commit, pinned to two other cores with `-j 2` while the two-core clone ran, and on all eight cores with `-j 8` with nothing else running.
 
