@@ -279,12 +279,12 @@ The plan was reviewed again after the dense cell landed (findings S1 to S5). Par
      - A DRV run on a 10 mV grid with 1 mV refinement costs about 16 s, so the 320 drv runs of one design take about 84 CPU minutes and break the CI budget.
      - high
      - The bench bisects the supply with the forced sweep scaled to it, about 0.7 s a run. The 10 mV curve of the lobe is made outside CI for the datasheet.
-     - The bench bisects from 20 mV to 600 mV in 12 steps. tests/test_retention.py holds the bisection on lobes that close inside the range, stay open or closed at both ends, or change sign twice near zero. At ss and -40 C a 1 mV scan and the bisection both give 44 mV on the lvt cell, and gave 84 mV on the svt cell before it (test_scan_agrees_with_bisection_within_2_mv in tests/test_retention_second.py), and ``make drv-curve`` at commit 13f00d2 found the 10 mV scan consistent with the bisection at all ten conditions. At commit 25d2e68 the 320 drv runs took 12.6 CPU minutes, 6 min 25 s on 2 cores (README, Sign-off).
+     - The bench bisects from 20 mV to 600 mV in 12 steps. tests/test_retention.py holds the bisection on lobes that close inside the range, stay open or closed at both ends, or change sign twice near zero. At ss and -40 C a 1 mV scan and the bisection both give 44 mV on the lvt cell, and gave 84 mV on the svt cell before it (test_scan_agrees_with_bisection_within_2_mv in tests/test_retention_second.py), and ``make drv-curve`` found the 10 mV scan consistent with the bisection at all ten conditions, at commit 13f00d2 for the svt cell and at a5fcaf0 for the lvt cell. At commit 25d2e68 the 320 drv runs took 12.6 CPU minutes, 6 min 25 s on 2 cores (README, Sign-off).
    * - S3
      - The retention stage was ordered by a nominal DRV that no stage computed, its second method compared instances of one deck with signoff's samples as if they were the same draws, and seeds tied to the deck index redrew every later candidate when an axis grew.
      - high
      - The nominal stage writes DRV at the eight conditions of the drv row. The mismatch stage is compared with signoff by the mean and sigma over 40 samples. Each candidate's seed comes from the sweep's seed and its sizing.
-     - ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py grow the cell ratio and flavour axes of a small sweep and hold every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute. test_dense6t_drv_meets_signoff_sim_at_every_condition_of_the_row in tests/test_sweep_drv.py holds the nominal DRV of dense6t equal to signoff's schematic run at all eight conditions (README, Sweep, DRV). ``make mismatch-agreement`` at commit f434720, outside CI, found the mean and sigma of the sweep's 40 samples of dense6t within 10 mV and 30% of signoff's, for read SNM at sf and ff, 125 C, and DRV at all eight (tests/cases/mismatch/agreement.csv). tests/test_mismatch.py holds that result.
+     - ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py grow the cell ratio and flavour axes of a small sweep and hold every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute. test_dense6t_drv_meets_signoff_sim_at_every_condition_of_the_row in tests/test_sweep_drv.py holds the nominal DRV of dense6t equal to signoff's schematic run at all eight conditions (README, Sweep, DRV). ``make mismatch-agreement`` at commit f434720 for the svt cell and at a0f15bd for the lvt cell, outside CI, found the mean and sigma of the sweep's 40 samples of dense6t within 10 mV and 30% of signoff's, for read SNM at sf and ff, 125 C, and DRV at all eight (tests/cases/mismatch/agreement.csv). tests/test_mismatch.py holds that result.
    * - S4
      - The three-sigma read SNM row and the mismatch rows of write margin and read current were to live in the configuration, which the sweep does not read, so a faulted sizing under a new seed passed the sweep and failed sign-off.
      - medium

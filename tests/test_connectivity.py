@@ -20,9 +20,18 @@ def test_strap_is_clean(strap):
     assert connectivity.strap_report(*strap) == []
 
 
+def label_height(layout, cell, name):
+    """The height of a pin's label in the strap, in database units."""
+    found = [shape.text.y for index in layout.layer_indexes() for shape in cell.shapes(index).each()
+             if shape.is_text() and shape.text.string == name]
+    assert len(found) == 1, f"{len(found)} labels {name}"
+    return found[0]
+
+
 def test_wordline_shorted_to_supply_is_found(strap):
     layout, cell = strap
-    cell.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(0, 1500, 100, 2500))
+    wordline, supply = label_height(layout, cell, "WL"), label_height(layout, cell, "VDD")
+    cell.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(0, wordline, 100, supply))
     problems = connectivity.strap_report(layout, cell)
     assert any("VDD and WL are shorted" in problem for problem in problems)
 

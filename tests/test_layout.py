@@ -80,9 +80,10 @@ def test_width_under_least_is_refused(key):
 
 
 def test_pulldown_under_access_is_refused():
-    narrow = dataclasses.replace(nominal(), pulldown_width=0.5)
+    narrow = dataclasses.replace(nominal(), pulldown_width=round(nominal().access_width - 0.005, 3))
     with pytest.raises(bitcell.LayoutError, match="cell ratios of 1"):
         bitcell.Plan(narrow)
+    bitcell.Plan(dataclasses.replace(nominal(), pulldown_width=nominal().access_width))
 
 
 @pytest.mark.parametrize("pulldown,access", [("svt", "svt"), ("lvt", "lvt"), ("lvt", "svt"), ("svt", "lvt")])
@@ -95,9 +96,10 @@ def test_every_flavour_draws(tmp_path, pulldown, access):
     assert len(written) == 5
 
 
-def test_mixed_flavours_widen_the_cell():
-    plain = bitcell.Plan(nominal())
-    mixed = bitcell.Plan(dataclasses.replace(nominal(), access_flavour="lvt"))
+@pytest.mark.parametrize("pulldown,access", [("lvt", "svt"), ("svt", "lvt")])
+def test_mixed_flavours_widen_the_cell(pulldown, access):
+    plain = bitcell.Plan(dataclasses.replace(nominal(), pulldown_flavour="svt", access_flavour="svt"))
+    mixed = bitcell.Plan(dataclasses.replace(nominal(), pulldown_flavour=pulldown, access_flavour=access))
     assert mixed.width > plain.width
 
 

@@ -32,11 +32,12 @@ def test_dense6t_sizing():
     dense = sizing.load(ROOT / "cells" / "dense6t" / "sizing.toml")
     assert dense.name == "dense6t"
     assert dense.pullup_width == pytest.approx(0.42)
-    assert dense.access_width == pytest.approx(0.56)
-    assert dense.pulldown_width == pytest.approx(1.12)
+    assert dense.access_width == pytest.approx(0.465)
+    assert dense.pulldown_width == pytest.approx(0.745)
     assert dense.length == pytest.approx(0.15)
-    assert dense.pullup_ratio == pytest.approx(0.75)
-    assert dense.cell_ratio == pytest.approx(2.0)
+    assert dense.pullup_ratio == pytest.approx(0.42 / 0.465)
+    assert dense.cell_ratio == pytest.approx(0.745 / 0.465)
+    assert (dense.pulldown_flavour, dense.access_flavour) == ("lvt", "lvt")
 
 
 @pytest.mark.parametrize(

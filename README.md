@@ -169,16 +169,17 @@ The mismatch and drv stages screen the set members in set order, one candidate a
 
 | Row | Samples | Deck | CPU s for dense6t |
 |---|---|---|---|
-| read_snm_mismatch and read_snm_3sigma, which share their samples | 40 at sf and at ff, 125 C | 8 instances | 9.3 |
-| write_margin_mismatch | 40 at fs, 125 C | 2 instances | 9.8 |
-| read_current_mismatch | 40 at ss, 125 C | 40 instances | 0.6 |
-| drv | 40 at ss, ff, sf and fs, -40 and 125 C | 1 instance, bisected by coasize.retention | 779.8 |
+| read_snm_mismatch and read_snm_3sigma, which share their samples | 40 at sf and at ff, 125 C | 8 instances | 8.1 |
+| write_margin_mismatch | 40 at fs, 125 C | 2 instances | 8.6 |
+| read_current_mismatch | 40 at ss, 125 C | 40 instances | 0.5 |
+| drv | 40 at ss, ff, sf and fs, -40 and 125 C | 1 instance, bisected by coasize.retention | 521.3 |
+| drv_3sigma, which shares the samples of drv at fs and 125 C | 40 at fs, 125 C | the same decks | 44.2 of drv's |
 
-The CPU seconds are those of one screening of dense6t on 2 workers at commit f434720 (tests/cases/mismatch/cost.csv). Each sample is an instance of the candidate's subcircuit with mismatch switched on before the model files. A deck's seed comes from the candidate's seed, the condition and the number of its first sample, never from a deck index, so the deck sizes above fix the draw. The decks run with signoff's .spiceinit (the compatibility mode hs a and one thread), and a log without that mode stops the screening, since the two modes draw different mismatch. A deck of one instance seeded N draws the sample N of `signoff sim --schematic`: test_one_sample_decks_draw_signoffs_samples in tests/test_mismatch.py holds samples 1 to 3 of each figure at one condition against signoff's, read SNM, write margin and DRV within 0.5 mV, 0.5 mV and 1 mV and read current within 0.1%. A failed deck runs again in halves with the other samples parked, and a sample that fails alone fails its row.
+The CPU seconds are those of one screening of dense6t on 2 workers at commit a0f15bd (tests/cases/mismatch/cost.csv). Each sample is an instance of the candidate's subcircuit with mismatch switched on before the model files. A deck's seed comes from the candidate's seed, the condition and the number of its first sample, never from a deck index, so the deck sizes above fix the draw. The decks run with signoff's .spiceinit (the compatibility mode hs a and one thread), and a log without that mode stops the screening, since the two modes draw different mismatch. A deck of one instance seeded N draws the sample N of `signoff sim --schematic`: test_one_sample_decks_draw_signoffs_samples in tests/test_mismatch.py holds samples 1 to 3 of each figure at one condition against signoff's, read SNM, write margin and DRV within 0.5 mV, 0.5 mV and 1 mV and read current within 0.1%. A failed deck runs again in halves with the other samples parked, and a sample that fails alone fails its row.
 
 A row of every sample is judged on its worst sample. A 3sigma row is judged on the mean less three sample sigmas at its worst condition. The sweep's draw is not signoff's, so a member that meets a row by less than the spread between draws is marked marginal in sets.md. For a row of every sample the spread is the sample sigma at the worst sample's condition, and for a 3sigma row the standard error of mean less three sigma, s x sqrt(1/n + 9/(2(n - 1))). A member with a row that the stage did not reach is listed as not screened, never as passing.
 
-`make mismatch-agreement` (outside CI, about 15 minutes on 2 cores) compares the mean and sigma of the sweep's 40 samples of dense6t with signoff's 40 from `signoff sim --schematic`. At f434720 the read SNM at sf and ff, 125 C, and the DRV at all 8 conditions agreed within 10 mV on the mean and 30% on sigma (tests/cases/mismatch/agreement.csv). The closest were the DRV mean at ff and -40 C, 10.0 mV apart, and the read SNM sigma at sf and 125 C, 26% apart. With 40 samples a side each bound is about two standard errors wide. In signoff's own run of the schematic, sample 18 at ss and -40 C failed, its hold butterfly crossing 5 times at 0.074 V.
+`make mismatch-agreement` (outside CI, about 15 minutes on 2 cores) compares the mean and sigma of the sweep's 40 samples of dense6t with signoff's 40 from `signoff sim --schematic`. At a0f15bd, for the lvt cell, the read SNM at sf and ff, 125 C, and the DRV at all 8 conditions agreed within 10 mV on the mean and 30% on sigma (tests/cases/mismatch/agreement.csv). The closest to a bound were the DRV mean at fs and -40 C, 7.3 mV apart, and the DRV sigma at ff and -40 C, 23% under signoff's. With 40 samples a side each bound is about two standard errors wide. At f434720 the svt cell before it agreed too, and there sample 18 of signoff's own run of the schematic at ss and -40 C failed, its hold butterfly crossing 5 times at 0.074 V. The run at f434720 wrote its decks and schematic before commit 031c421 took the gate edge into the junction perimeters.
 
 ### Output
 
