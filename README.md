@@ -177,7 +177,7 @@ The mismatch and drv stages screen the set members in set order, one candidate a
 
 The CPU seconds are those of one screening of dense6t on 2 workers at commit a0f15bd (tests/cases/mismatch/cost.csv). Each sample is an instance of the candidate's subcircuit with mismatch switched on before the model files. A deck's seed comes from the candidate's seed, the condition and the number of its first sample, never from a deck index, so the deck sizes above fix the draw. The decks run with signoff's .spiceinit (the compatibility mode hs a and one thread), and a log without that mode stops the screening, since the two modes draw different mismatch. A deck of one instance seeded N draws the sample N of `signoff sim --schematic`: test_one_sample_decks_draw_signoffs_samples in tests/test_mismatch.py holds samples 1 to 3 of each figure at one condition against signoff's, read SNM, write margin and DRV within 0.5 mV, 0.5 mV and 1 mV and read current within 0.1%. A failed deck runs again in halves with the other samples parked, and a sample that fails alone fails its row.
 
-A row of every sample is judged on its worst sample. A 3sigma row is judged on the mean less three sample sigmas at its worst condition. The sweep's draw is not signoff's, so a member that meets a row by less than the spread between draws is marked marginal in sets.md. For a row of every sample the spread is the sample sigma at the worst sample's condition, and for a 3sigma row the standard error of mean less three sigma, s x sqrt(1/n + 9/(2(n - 1))). A member with a row that the stage did not reach is listed as not screened, never as passing.
+A row of every sample is judged on its worst sample. A 3sigma row is judged on the mean less three sample sigmas at its worst condition. The sweep's draw is not signoff's, so a member that meets a row by less than the spread between draws is marked marginal in sets.md. For a row of every sample the spread is the sample sigma at the worst sample's condition, and for a 3sigma row the standard error of mean less three sigma, s x sqrt(1/n + 9/(2(n - 1))). A member with a row that the stage did not reach is listed as not screened, never as passing. Under each set sets.md names the member to take: the first that passes every row over samples by at least two spreads, since signoff draws its own samples on the extracted netlist, or where none does the one whose least margin in spreads is greatest, with that margin and its row. The set tables give each row's spread beside its margin.
 
 `make mismatch-agreement` (outside CI, about 15 minutes on 2 cores) compares the mean and sigma of the sweep's 40 samples of dense6t with signoff's 40 from `signoff sim --schematic`. At a0f15bd, for the lvt cell, the read SNM at sf and ff, 125 C, and the DRV at all 8 conditions agreed within 10 mV on the mean and 30% on sigma (tests/cases/mismatch/agreement.csv). The closest to a bound were the DRV mean at fs and -40 C, 7.3 mV apart, and the DRV sigma at ff and -40 C, 23% under signoff's. With 40 samples a side each bound is about two standard errors wide. At f434720 the svt cell before it agreed too, and there sample 18 of signoff's own run of the schematic at ss and -40 C failed, its hold butterfly crossing 5 times at 0.074 V. The run at f434720 wrote its decks and schematic before commit 031c421 took the gate edge into the junction perimeters.
 
@@ -313,6 +313,8 @@ Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI
 | faults | two faulted copies, each rebuilt, with 80 runs on each | 67 s | 29 s |
 | unit tests | pytest, 758 tests and 2 listed misses, with the CI sweep and its runs of signoff sim | 183 s | 201 s |
 | `.ci/run` | pip install, unit tests, `make cells`, `make signoff` | 12 min 41 s | 6 min 42 s |
+
+With the lvt cell, the row drv_3sigma and the third fault entry, `HOME= CI=true bash .ci/run` in fresh clones of commit 471aaa7 took 11 min 9 s pinned to two cores with taskset (spec 349 s, faults 115 s, unit tests 172 s for 1014 tests and 2 listed misses) and 5 min 40 s on all eight (spec 93 s, faults 38 s, unit tests 176 s). The table above stays as the run of 25d2e68 measured it.
 
 signoff loads each corner's model files directly, so a testbench run costs about 0.6 s, not the 6 s to 8 s of a deck that loads the PDK's models through `.lib`. A retention run costs more. The 320 runs of the drv row took 676 CPU seconds of ngspice on two cores, 2.1 s a run, from 1.2 s at fs and 125 C to 4.5 s at ss and -40 C, where most DC steps fall back to gmin stepping, and the command's start adds about 0.1 s. With the user time of the whole run that is 12.6 CPU minutes on two cores and 14.6 on eight.
 
