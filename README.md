@@ -318,4 +318,4 @@ With the lvt cell, the row drv_3sigma and the third fault entry, `HOME= CI=true 
 
 signoff loads each corner's model files directly, so a testbench run costs about 0.6 s, not the 6 s to 8 s of a deck that loads the PDK's models through `.lib`. A retention run costs more. The 320 runs of the drv row took 676 CPU seconds of ngspice on two cores, 2.1 s a run, from 1.2 s at fs and 125 C to 4.5 s at ss and -40 C, where most DC steps fall back to gmin stepping, and the command's start adds about 0.1 s. With the user time of the whole run that is 12.6 CPU minutes on two cores and 14.6 on eight.
 
-The plan's budget priced the drv row at 4 CPU minutes (0.7 s a run) and the whole of both designs at about 16 minutes on 2 cores. The drv row costs about three times that, since signoff's ngspice runs in the compatibility mode hs a and the cold runs fall back to gmin stepping. The whole `.ci/run` of dense6t takes 12 min 41 s on 2 cores. The retention design, with its own 320 drv runs, its tile and pattern bench and the second faulted copy, is priced from these figures at about 12 more minutes on 2 cores, which keeps CI under its 60 minutes. The tile and the second design are not built, so their share is not timed yet.
+The plan's budget priced the drv row at 4 CPU minutes (0.7 s a run) and the whole of both designs at about 16 minutes on 2 cores. The drv row costs about three times that, since signoff's ngspice runs in the compatibility mode hs a and the cold runs fall back to gmin stepping. The whole `.ci/run` of dense6t took 12 min 41 s on 2 cores at 25d2e68 and 11 min 9 s at 471aaa7. The retention design, with its own 320 drv runs, its tile and pattern bench and the second faulted copy, is priced from these figures at about 12 more minutes on 2 cores, which keeps CI under its 60 minutes. The tile and the second design are not built, so their share is not timed yet.
