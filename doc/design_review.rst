@@ -71,7 +71,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - A 1 TOhm idle forcing resistor loads the free storage node with 1 pS, like the default gmin. At ss and -40 C it raised the hold-butterfly DRV from 167 mV to 218 mV (source at ground) or 286 mV (at VDD), and with the source following the forced node, as in the bench, the butterfly crossed once or five times up to 0.41 V. Tenfold lower gmin and abstol moved these 5 uV at most, and a cell 17 mV below the DRV still held over half its supply at 10 ms, so neither planned check could fail.
      - high
      - Retention decks put 1e18 Ohm in series with the idle source, in the butterfly and the N-curve alike, and the tenfold test raises that resistance tenfold as well. The transient second method holds for 1 s and adds a cell 10 mV below the DRV that must lose its state.
-     - tests/test_forcing_resistor.py keeps the failing figures and checks that 1e18 Ohm is converged. In tests/test_retention_second.py at ss and -40 C, on the lvt cell of cells/dense6t/sizing.toml, 1 TOhm gives the bench five crossings at 0.310 V, an error, and moves sample 1 from 0.088 V to 0.287 V, which the tenfold test moves by 49 mV. A 1 s hold keeps the data 10 mV above the DRV of the dense cell and a copy with XPD1 narrowed to 0.42 um. 10 mV below its DRV the copy loses it within 1 s at fs and 125 C, 30 s at ss and -40 C.
+     - tests/test_forcing_resistor.py keeps the failing figures and checks that 1e18 Ohm is converged. In tests/test_retention_second.py at ss and -40 C, on the lvt cell, 1 TOhm gives the bench five crossings at 0.310 V, an error, and moves sample 1 from 0.088 V to 0.287 V, which the tenfold test moves by 49 mV. A 1 s hold keeps the data 10 mV above the DRV of the cell and of a copy with XPD1 at 0.42 um, and 10 mV below its DRV the copy loses it within 1 s at fs and 125 C, 30 s at ss and -40 C.
    * - 13
      - The budget priced a run at 4.5 s, while a one-cell run with the kit's library took 6.5 s to 7.7 s here, and it left out the post script that starts after about 530 runs of each design. Recounted, sign-off of both designs needs about 79 minutes on 2 cores before installation, tests and builds. The bisection fallback only shortens the 51-step sweep, which is 0.4 s to 0.6 s of each DRV run, so it saves about 2.4 CPU minutes per design.
      - medium
@@ -279,12 +279,12 @@ The plan was reviewed again after the dense cell landed (findings S1 to S5). Par
      - A DRV run on a 10 mV grid with 1 mV refinement costs about 16 s, so the 320 drv runs of one design take about 84 CPU minutes and break the CI budget.
      - high
      - The bench bisects the supply with the forced sweep scaled to it, about 0.7 s a run. The 10 mV curve of the lobe is made outside CI for the datasheet.
-     - The bench bisects from 20 mV to 600 mV in 12 steps. tests/test_retention.py holds the bisection on lobes that close inside the range, stay open or closed at both ends, or change sign twice near zero. At ss and -40 C a 1 mV scan and the bisection both give 44 mV on the lvt cell, and gave 84 mV on the svt cell before it (test_scan_agrees_with_bisection_within_2_mv in tests/test_retention_second.py), and ``make drv-curve`` found the 10 mV scan consistent with the bisection at all ten conditions, at commit 13f00d2 for the svt cell and at a5fcaf0 for the lvt cell. At commit 25d2e68 the 320 drv runs took 12.6 CPU minutes, 6 min 25 s on 2 cores (README, Sign-off).
+     - The bench bisects from 20 mV to 600 mV in 12 steps. tests/test_retention.py holds the bisection on lobes that close inside the range, stay open or closed at both ends, or change sign twice near zero. At ss and -40 C a 1 mV scan and the bisection both give 44 mV (test_scan_agrees_with_bisection_within_2_mv in tests/test_retention_second.py), and ``make drv-curve`` at commit a5fcaf0 found the 10 mV scan consistent with the bisection at all ten conditions. At commit 25d2e68 the 320 drv runs took 12.6 CPU minutes, 6 min 25 s on 2 cores (README, Sign-off).
    * - S3
      - The retention stage was ordered by a nominal DRV that no stage computed, its second method compared instances of one deck with signoff's samples as if they were the same draws, and seeds tied to the deck index redrew every later candidate when an axis grew.
      - high
      - The nominal stage writes DRV at the eight conditions of the drv row. The mismatch stage is compared with signoff by the mean and sigma over 40 samples. Each candidate's seed comes from the sweep's seed and its sizing.
-     - ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py grow the cell ratio and flavour axes of a small sweep and hold every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute. test_dense6t_drv_meets_signoff_sim_at_every_condition_of_the_row in tests/test_sweep_drv.py holds the nominal DRV of dense6t equal to signoff's schematic run at all eight conditions (README, Sweep, DRV). ``make mismatch-agreement`` at commit f434720 for the svt cell and at a0f15bd for the lvt cell, outside CI, found the mean and sigma of the sweep's 40 samples of dense6t within 10 mV and 30% of signoff's, for read SNM at sf and ff, 125 C, and DRV at all eight (tests/cases/mismatch/agreement.csv). tests/test_mismatch.py holds that result.
+     - ``test_added_candidate_keeps_the_seeds`` and ``test_added_candidate_leaves_the_others_unchanged`` in tests/test_sweep_run.py grow the cell ratio and flavour axes of a small sweep and hold every other candidate's seed exactly and its figures within 1e-6 relative or 1e-7 absolute. test_dense6t_drv_meets_signoff_sim_at_every_condition_of_the_row in tests/test_sweep_drv.py holds the nominal DRV of dense6t equal to signoff's schematic run at all eight conditions (README, Sweep, DRV). ``make mismatch-agreement`` at commit a0f15bd, outside CI, found the mean and sigma of the sweep's 40 samples of dense6t within 10 mV and 30% of signoff's, for read SNM at sf and ff, 125 C, and DRV at all eight (tests/cases/mismatch/agreement.csv). tests/test_mismatch.py holds that result.
    * - S4
      - The three-sigma read SNM row and the mismatch rows of write margin and read current were to live in the configuration, which the sweep does not read, so a faulted sizing under a new seed passed the sweep and failed sign-off.
      - medium
@@ -301,7 +301,9 @@ History of the figures
 
 In case S1 the nominal stage alone, at commit ba2a573, took 160.6 s of wall time on 8 cores and 1163.7 CPU seconds for 100 candidates at 45 conditions. With the nominal DRV, at commit 15ac638, 285.0 of its CPU seconds went to the DRV decks. The run with every stage at commit 246d771 reused the decks of that run and took 17 min 59 s.
 
-In case S2 the plan's budget priced the 320 drv runs at 4 CPU minutes. Measured at commit 25d2e68 they cost three times that, and took 1 min 54 s on 8 cores.
+In case S2 the plan's budget priced the 320 drv runs at 4 CPU minutes. Measured at commit 25d2e68 they cost three times that, and took 1 min 54 s on 8 cores. On the svt cell before the lvt one, the 1 mV scan and the bisection at ss and -40 C both gave 84 mV, and ``make drv-curve`` at commit 13f00d2 found the 10 mV scan consistent with the bisection at all ten conditions.
+
+In case S3 ``make mismatch-agreement`` at commit f434720 found the svt cell before the lvt one within the same bounds.
 
 Third round
 -----------
