@@ -71,7 +71,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - A 1 TOhm idle forcing resistor loads the free storage node with 1 pS, like the default gmin. At ss and -40 C it raised the hold-butterfly DRV from 167 mV to 218 mV (source at ground) or 286 mV (at VDD), and with the source following the forced node, as in the bench, the butterfly crossed once or five times up to 0.41 V. Tenfold lower gmin and abstol moved these 5 uV at most, and a cell 17 mV below the DRV still held over half its supply at 10 ms, so neither planned check could fail.
      - high
      - Retention decks put 1e18 Ohm in series with the idle source, in the butterfly and the N-curve alike, and the tenfold test raises that resistance tenfold as well. The transient second method holds for 1 s and adds a cell 10 mV below the DRV that must lose its state.
-     - tests/test_forcing_resistor.py keeps the failing figures and checks that 1e18 Ohm is converged. In tests/test_retention_second.py at ss and -40 C, on the lvt cell, 1 TOhm gives the bench five crossings at 0.310 V, an error, and moves sample 1 from 0.088 V to 0.287 V, which the tenfold test moves by 49 mV. A 1 s hold keeps the data 10 mV above the DRV of the cell and of a copy with XPD1 at 0.42 um, and 10 mV below its DRV the copy loses it within 1 s at fs and 125 C, 30 s at ss and -40 C.
+     - tests/test_forcing_resistor.py keeps the failing figures and holds 1e18 Ohm converged. In tests/test_retention_second.py on the lvt cell at ss and -40 C, 1 TOhm gives the bench five crossings at 0.310 V, an error, and moves sample 1 from 0.088 V to 0.287 V, which the tenfold test moves 49 mV. A 1 s hold keeps the data 10 mV above the DRV of the cell and of a copy with XPD1 at 0.42 um, and 10 mV below its DRV the copy loses it within 1 s at fs and 125 C, 30 s at ss and -40 C.
    * - 13
      - The budget priced a run at 4.5 s, while a one-cell run with the kit's library took 6.5 s to 7.7 s here, and it left out the post script that starts after about 530 runs of each design. Recounted, sign-off of both designs needs about 79 minutes on 2 cores before installation, tests and builds. The bisection fallback only shortens the 51-step sweep, which is 0.4 s to 0.6 s of each DRV run, so it saves about 2.4 CPU minutes per design.
      - medium
