@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 SPEC := signoff/dense6t.toml
 SPEC_RUN := build/signoff/dense6t/spec
 VALUES := doc/dense6t_values.csv
-PICTURES := doc/dense6t_cell.png doc/dense6t_read_butterfly.png doc/dense6t_read_butterfly_mismatch.png \
+PICTURES := doc/dense6t_cell.png doc/dense6t_tile8x8.png doc/dense6t_read_butterfly.png doc/dense6t_read_butterfly_mismatch.png \
 	doc/dense6t_write.png doc/dense6t_ncurve.png doc/dense6t_drv_histogram.png
 DATASHEET := $(VALUES) doc/dense6t_values.rst $(PICTURES)
 
@@ -76,6 +76,7 @@ datasheet: venv cells
 	say $(VENV)/bin/coasize datasheet $(VALUES) doc/dense6t_values.rst --spec $(SPEC) \
 		--run "$$command" --commit $$commit $$uncommitted; \
 	say $(VENV)/bin/coasize picture build/gds/dense6t_cell.gds doc/dense6t_cell.png; \
+	say $(VENV)/bin/coasize picture build/gds/dense6t_tile8x8.gds doc/dense6t_tile8x8.png; \
 	folder=$$(least read_snm); \
 	say $(VENV)/bin/coasize plot butterfly $(SPEC_RUN)/$$folder doc/dense6t_read_butterfly.png; \
 	folder=$$(least read_snm_mismatch); \

@@ -337,10 +337,9 @@ def _conditions(tables, specification, source):
 def area(candidate):
     """The bounding box of the bitcell that the generator draws in memory, in um2, or the generator's refusal."""
     try:
-        _, layouts = build.make_cells(candidate.sizing)
+        _, cell = build.make_bitcell(candidate.sizing)
     except LayoutError as error:
         return None, f"the layout generator refuses it: {error}"
-    _, cell = layouts["cell"]
     box = cell.dbbox()
     return round(box.width() * box.height(), 6), ""
 

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture()
 def strap():
-    _, layouts = build.make_cells(sizing.load(ROOT / "cells" / "dense6t" / "sizing.toml"))
-    return layouts["strap"]
+    _, layout, cells, _ = build.make_cells(sizing.load(ROOT / "cells" / "dense6t" / "sizing.toml"))
+    return layout, cells["strap"]
 
 
 def test_strap_is_clean(strap):

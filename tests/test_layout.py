@@ -93,7 +93,7 @@ def test_every_flavour_draws(tmp_path, pulldown, access):
     layout, cell = read(tmp_path / "gds" / "dense6t_cell.gds")
     lvtn = layout.layer(*LAYERS["lvtn"])
     assert cell.shapes(lvtn).is_empty() == (pulldown == access == "svt")
-    assert len(written) == 5
+    assert len(written) == 7
 
 
 @pytest.mark.parametrize("pulldown,access", [("lvt", "svt"), ("svt", "lvt")])

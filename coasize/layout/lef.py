@@ -2,7 +2,7 @@ import klayout.db as db
 
 from coasize.layout.rules import LAYERS
 
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
 WELL_PINS = {"VPB": ("nwell", "nwell"), "VNB": ("pwell", "pwell")}
 USES = {"VDD": "POWER", "VPB": "POWER", "VSS": "GROUND", "VNB": "GROUND"}
 DIRECTIONS = {"WL": "INPUT"}
@@ -24,6 +24,11 @@ def _labels(layout, cell, name):
     layer, datatype = LAYERS[f"{name}.label"]
     index = layout.layer(layer, datatype)
     return [(shape.text_string, shape.text_pos) for shape in cell.shapes(index).each() if shape.is_text()]
+
+
+def _recursive(layout, cell, name):
+    layer, datatype = LAYERS[name]
+    return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
 
 
 def _region(layout, cell, name):
@@ -92,6 +97,74 @@ def macro(layout, cell, plan, role):
     lines.append(f"END {cell.name}")
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
+
+
+def block_nets(layout, cell):
+    """Pin boxes of the top cell by their labels, and all other metal of the hierarchy as obstructions."""
+    pins, obstructions = {}, {}
+    for name, lef_layer in LEF_LAYERS.items():
+        pin_shapes = db.Region()
+        if name != "li":
+            labels = _labels(layout, cell, name)
+            placed = set()
+            for polygon in _region(layout, cell, f"{name}.pin").each():
+                owners = {text for text, position in labels if polygon.inside(db.Point(position.x, position.y))}
+                if len(owners) != 1:
+                    raise ValueError(f"{cell.name}: pin shape {polygon} on {name} carries "
+                                     f"{len(owners)} labels {sorted(owners)}")
+                placed |= {(text, position.x, position.y) for text, position in labels
+                           if polygon.inside(db.Point(position.x, position.y))}
+                pins.setdefault(owners.pop(), {}).setdefault(lef_layer, []).append(polygon)
+                pin_shapes.insert(polygon)
+            for text, position in labels:
+                if (text, position.x, position.y) not in placed:
+                    raise ValueError(f"{cell.name}: label {text} on {name} at {position} lies on no pin shape")
+        rest = _recursive(layout, cell, name) - pin_shapes
+        if not rest.is_empty():
+            obstructions[lef_layer] = list(rest.each())
+    return pins, obstructions
+
+
+def block(layout, cell):
+    dbu = layout.dbu
+    box = cell.bbox()
+    pins, obstructions = block_nets(layout, cell)
+    lines = [
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        f"MACRO {cell.name}",
+        "  CLASS BLOCK ;",
+        f"  FOREIGN {cell.name} ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    for name in sorted(pins, key=_port_order):
+        lines.append(f"  PIN {name}")
+        lines.append(f"    DIRECTION {DIRECTIONS.get(name.rstrip('0123456789'), 'INOUT')} ;")
+        lines.append(f"    USE {USES.get(name, 'SIGNAL')} ;")
+        lines.append("    PORT")
+        for lef_layer, polygons in pins[name].items():
+            lines.append(f"      LAYER {lef_layer} ;")
+            for polygon in polygons:
+                lines.extend(_shape_lines(polygon, dbu, "        "))
+        lines.append("    END")
+        lines.append(f"  END {name}")
+    lines.append("  OBS")
+    for lef_layer, polygons in obstructions.items():
+        lines.append(f"    LAYER {lef_layer} ;")
+        for polygon in polygons:
+            lines.extend(_shape_lines(polygon, dbu, "      "))
+    lines.append("  END")
+    lines.append(f"END {cell.name}")
+    lines.append("END LIBRARY")
+    return "\n".join(lines) + "\n"
+
+
+def _port_order(name):
+    stem = name.rstrip("0123456789")
+    return (stem, int(name[len(stem):]) if name != stem else -1)
 
 
 def site(name, plan):

@@ -19,6 +19,10 @@ LAYERS = {
     "met2": (69, 20),
     "met2.label": (69, 5),
     "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -68,6 +72,13 @@ RULES = {
     "m2.2": 0.14,        # met2 spacing
     "m2.4": 0.055,       # met2 enclosure of via
     "m2.5": 0.085,       # the same, in one direction
+    "via2.1a": 0.2,      # via2 size
+    "via2.2": 0.2,       # via2 spacing
+    "via2.4": 0.04,      # met2 enclosure of via2
+    "via2.5": 0.085,     # the same, on one of each two adjacent edges
+    "m3.1": 0.3,         # met3 width
+    "m3.2": 0.3,         # met3 spacing
+    "m3.4": 0.065,       # met3 enclosure of via2
     "nsd.5a": 0.125,     # implant enclosure of diffusion
     "npc.1": 0.27,       # npc width
     "lvtn.1a": 0.38,     # lvtn width
@@ -75,6 +86,8 @@ RULES = {
     "lvtn.3a": 0.36,     # lvtn to a regular FET across
     "lvtn.3b": 0.415,    # lvtn to a regular FET along source and drain
     "lvtn.4b": 0.18,     # lvtn enclosure of its gate
+    "lu.2": 15.0,        # n-diffusion to the centre of a p-tap contact (Magic's full rules)
+    "lu.3": 15.0,        # p-diffusion to the centre of an n-tap contact (Magic's full rules)
 }
 
 GRID = 0.005
