@@ -98,6 +98,54 @@ Ports
      - p-well
      - body of the NMOS devices, tied to VSS by the strap cell's p-tap
 
+Tile
+~~~~
+
+dense6t_tile8x8 is eight rows and eight columns of the bitcell with a strap column at each edge. It holds 64 instances of dense6t_cell and 16 of dense6t_strap, made once in the same klayout.db layout, and no copy of their shapes. Odd rows are mirrored in y, so rows 0 and 1 share an n-well and a VDD rail, rows 1 and 2 a p-well and a VSS rail, and so on up the tile. The strap of each row ties the n-well to VDD and the p-well to VSS, and carries VSS and VDD on two vertical met2 straps.
+
+.. image:: dense6t_tile8x8.png
+   :alt: layout of dense6t_tile8x8
+
+One placement list in coasize/layout/tile.py, of instance, row, column and mirror, feeds the layout and the tile schematic cells/dense6t/dense6t_tile8x8.spice, which ``coasize netlist`` writes with the 64 bitcell instances and no instance of the strap. The strap router of coasize/layout/router.py works on named tracks of the two cells. It draws a met3 line over the rails at each of the seven inner row boundaries and drops a via2 stack to the strap of the same net in every strap column, so that the strap columns' VDD and VSS are joined above the met1 rails. It then puts each pin on its track at the edge.
+
+Magic's full rules want every diffusion within 15 um of a tap contact of its well (LU.2, LU.3). With straps 0.84 um wide, up to 11 columns of this cell fit between two strap columns, so the generator adds a middle strap column from 12 columns on, and a tile of 16 columns gets one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Edge
+     - Description
+   * - WL0 to WL7
+     - input
+     - met1
+     - left and right
+     - wordline of a row
+   * - BL0 to BL7
+     - inout
+     - met2
+     - top and bottom
+     - bitline of a column
+   * - BLB0 to BLB7
+     - inout
+     - met2
+     - top and bottom
+     - complement bitline of a column
+   * - VDD
+     - supply
+     - met2, met3
+     - met2 at top and bottom of each strap column, met3 at left and right
+     - cell supply and n-well
+   * - VSS
+     - supply
+     - met2, met3
+     - as VDD
+     - ground and p-well
+
+``signoff run signoff/dense6t.toml --only drc,lvs,pex,lef`` at commit cb3133a passed the four checks for the tile, drc on the PDK's KLayout deck and Magic's full rules, and lvs with pins and device sizes on 384 devices and 26 ports. Its lef item gives 21.36 by 20.44 um and its lvs figure dense6t_tile8x8.area_um2 is 436.6 um2, so the area per bit is 6.822 um2 against the 6.2853 um2 of the bitcell, 8.5% more for the straps. The density rules are not run on the tile yet. They wait for its fill, which is an open part of the row pattern.
+
 Operation conditions and results
 --------------------------------
 

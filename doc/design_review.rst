@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. A second review of the plan (issue 6) added the cases 12 to 14, whose figures stand in doc/second_review_cases.rst. A review of the plan after the dense cell raised the findings S1 to S5, which have a table of their own below. The plan's third review, after the selection landed, raised the findings T1 to T7, listed in the section Third round. The re-sizing of dense6t (issue 16) added the cases 15 to 17. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. A second review of the plan (issue 6) added the cases 12 to 14, whose figures stand in doc/second_review_cases.rst. A review of the plan after the dense cell raised the findings S1 to S5, which have a table of their own below. The plan's third review, after the selection landed, raised the findings T1 to T7, listed in the section Third round. The re-sizing of dense6t (issue 16) added the cases 15 to 17, and its tile (issue 17) the case 18. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,11 @@ The design review of the architecture looked for faults in ordinary operation, i
      - low
      - Not fixed. The datasheet lists the row as not measured, and the picture of the write butterfly is no longer made. The row is a stretch row with no limit, so nothing that gates is lost.
      - tests/test_datasheet.py::test_a_row_without_values_is_listed_if_stretch_and_fails_if_bound. A measurement of a cell whose forced range bounds the square is not built.
+   * - 18
+     - A tile with strap columns only at its edges leaves the middle diffusions beyond the reach of Magic's latch-up rules. A 16-column tile of dense6t drawn that way gave 240 LU.2 and 96 LU.3 violations in the drc check of signoff, on a configuration of its own outside the repository.
+     - medium
+     - The generator counts how many bitcells fit between two strap columns while every diffusion stays within 15 um of a tap contact (11 for dense6t) and adds middle strap columns as needed. The same drc check passed the 16-column tile with its middle strap column.
+     - tests/test_tile.py places 11 and 12 columns, and its own reach check, which grows each tap contact as Magic's rules do, passes the built tiles of 8, 11, 12 and 16 columns and fails the 12- and 16-column tiles drawn without a middle strap.
 
 History of the figures
 ----------------------

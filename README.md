@@ -4,7 +4,7 @@ coasize sizes six-transistor SRAM bitcells for the SKY130 process. It sweeps the
 
 ## Design
 
-The tool is to be proven on two cells, each drawn as a bitcell, a strap cell and an 8x8 tile and signed off after extraction. So far the bitcell and the strap cell of dense6t are drawn. The bitcell passes every check of sign-off after extraction. The strap passes drc, pex and lef, while signoff's lvs refuses its schematic, which holds no device, so its lvs item is an open 'tool:' row of signoff/pending and `signoff run signoff/dense6t.toml` ends in SIGNOFF OPEN. The tile of dense6t and the whole of retention6t are not built, and signoff/pending lists them.
+The tool is to be proven on two cells, each drawn as a bitcell, a strap cell and an 8x8 tile and signed off after extraction. So far dense6t is drawn in all three. The bitcell passes every check of sign-off after extraction. The tile passes drc, lvs, pex and lef as a block. The density rules are not yet run on the tile, since its fill and its pattern bench are not built, and both stay open under the row dense6t:spec:pattern of signoff/pending. The strap passes drc, pex and lef, while signoff's lvs refuses its schematic, which holds no device, so its lvs item is an open 'tool:' row and `signoff run signoff/dense6t.toml` ends in SIGNOFF OPEN. retention6t is not built, and signoff/pending lists its rows.
 
 | Design | Purpose | Sizing file |
 |---|---|---|
@@ -15,7 +15,7 @@ The tool is to be proven on two cells, each drawn as a bitcell, a strap cell and
 |---|---|
 | DESIGN_cell | the 6T bitcell, tapless, drawn to abut when mirrored in x and in y |
 | DESIGN_strap | the strap cell with the n-well and p-well taps and the vertical supply straps |
-| DESIGN_tile8x8 | eight rows and eight columns of bitcells between strap columns |
+| DESIGN_tile8x8 | eight rows and eight columns of bitcells, rows mirrored in y, between strap columns, with supply lines and pins from coasize's strap router |
 
 The bitcell has two pull-ups PU0 and PU1, two pull-downs PD0 and PD1 and two access devices PG0 and PG1 around the storage nodes q and qb.
 
@@ -49,10 +49,10 @@ On a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make sweep` | makes `.venv`, then runs `coasize sweep sweeps/default.toml`, which draws and simulates every candidate of the default sweep and writes runs/default/candidates.csv |
-| `make cells` | makes `.venv`, then for each cells/DESIGN/sizing.toml writes the schematics beside it and the layouts into build/gds and build/lef |
+| `make cells` | makes `.venv`, then for each cells/DESIGN/sizing.toml writes the schematics of the bitcell, the strap and the tile beside it and their layouts into build/gds and build/lef |
 | `make test` | `make venv`, the unit tests, `make cells` and `make signoff`, in that order |
 
-`make sweep` is the main job. The sweep runs its nominal stage, which includes the DRV without mismatch, sorts the survivors into a dense and a fast set, and screens the set members over every row with samples. The tile and the retention design are not built yet, and signoff/pending lists each open item.
+`make sweep` is the main job. The sweep runs its nominal stage, which includes the DRV without mismatch, sorts the survivors into a dense and a fast set, and screens the set members over every row with samples. The pattern bench of the tile and the retention design are not built yet, and signoff/pending lists each open item.
 
 | Target | What it does |
 |---|---|
@@ -68,10 +68,12 @@ The sweep command takes a sweep file.
 
     .venv/bin/coasize sweep sweeps/default.toml [-j N] [--scheduler ADDRESS] [--runs runs] [--quiet]
 
-The two commands that make a cell take a sizing file.
+The two commands that make a design's cells take a sizing file.
 
     .venv/bin/coasize netlist cells/dense6t/sizing.toml [--out DIR]
     .venv/bin/coasize layout cells/dense6t/sizing.toml [--gds build/gds] [--lef build/lef]
+
+`coasize netlist` writes DESIGN_cell.spice, DESIGN_strap.spice and DESIGN_tile8x8.spice. `coasize layout` draws the three cells in one layout and writes a GDS and a LEF for each, the tile's GDS with the bitcell and the strap as its subcells and its LEF as a block. The tile's placement list comes from coasize/layout/tile.py and serves both commands. A sizing whose cell the generator cannot draw, or a tile that the strap router cannot route, stops the command with a message that names the rule, or the net and the track.
 
 Four more commands serve the datasheets. `coasize datasheet VALUES_CSV OUT_RST --spec CONFIG --run COMMAND --commit HASH [--uncommitted]` writes the result tables from the spec/values.csv of a sign-off run, against the rows and corners of the configuration CONFIG and the files it includes, and names the run by its command and commit. `coasize least VALUES_CSV ROW --spec CONFIG` prints the run folder, BENCH/CONDITION, where a row's figure is least, and `coasize picture GDS PNG` draws a layout with the PDK's colours. `coasize plot KIND RUN_DIR PNG [--title TEXT]` draws the curves that one testbench left in a sign-off run folder, KIND being butterfly, write, write_butterfly or ncurve, and needs the plot extra (matplotlib). `python3 -m coasize.plot histogram VALUES_CSV ROW PNG --spec CONFIG` draws the samples of a row at its worst condition with the limit. doc/dense6t.rst is the datasheet of dense6t, and `make datasheet` remakes its tables and pictures.
 
@@ -316,6 +318,8 @@ Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI
 
 With the lvt cell, the row drv_3sigma and the third fault entry, `HOME= CI=true bash .ci/run` in fresh clones of commit 471aaa7 took 11 min 9 s pinned to two cores with taskset (spec 349 s, faults 115 s, unit tests 172 s for 1014 tests and 2 listed misses) and 5 min 40 s on all eight (spec 93 s, faults 38 s, unit tests 176 s). The table above stays as the run of 25d2e68 measured it.
 
+The tile's extraction and LVS, `signoff extract signoff/dense6t.toml dense6t_tile8x8` pinned to two cores with taskset at commit cb3133a, took 1.1 s to 1.3 s of wall time in three runs for its 384 devices.
+
 signoff loads each corner's model files directly, so a testbench run costs about 0.6 s, not the 6 s to 8 s of a deck that loads the PDK's models through `.lib`. A retention run costs more. The 320 runs of the drv row took 676 CPU seconds of ngspice on two cores, 2.1 s a run, from 1.2 s at fs and 125 C to 4.5 s at ss and -40 C, where most DC steps fall back to gmin stepping, and the command's start adds about 0.1 s. With the user time of the whole run that is 12.6 CPU minutes on two cores and 14.6 on eight.
 
-The plan's budget priced the drv row at 4 CPU minutes (0.7 s a run) and the whole of both designs at about 16 minutes on 2 cores. The drv row costs about three times that, since signoff's ngspice runs in the compatibility mode hs a and the cold runs fall back to gmin stepping. The whole `.ci/run` of dense6t took 12 min 41 s on 2 cores at 25d2e68 and 11 min 9 s at 471aaa7. The retention design, with its own 320 drv runs, its tile and pattern bench and the second faulted copy, is priced from these figures at about 12 more minutes on 2 cores, which keeps CI under its 60 minutes. The tile and the second design are not built, so their share is not timed yet.
+The plan's budget priced the drv row at 4 CPU minutes (0.7 s a run) and the whole of both designs at about 16 minutes on 2 cores. The drv row costs about three times that, since signoff's ngspice runs in the compatibility mode hs a and the cold runs fall back to gmin stepping. The whole `.ci/run` of dense6t took 12 min 41 s on 2 cores at 25d2e68 and 11 min 9 s at 471aaa7. The retention design, with its own 320 drv runs, its tile and pattern bench and the second faulted copy, is priced from these figures at about 12 more minutes on 2 cores, which keeps CI under its 60 minutes. The second design and the pattern runs of the tile are not built, so their share is not timed yet.
