@@ -316,7 +316,7 @@ Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI
 | unit tests | pytest, 758 tests and 2 listed misses, with the CI sweep and its runs of signoff sim | 183 s | 201 s |
 | `.ci/run` | pip install, unit tests, `make cells`, `make signoff` | 12 min 41 s | 6 min 42 s |
 
-With the lvt cell, the row drv_3sigma and the third fault entry, `HOME= CI=true bash .ci/run` in fresh clones of commit 471aaa7 took 11 min 9 s pinned to two cores with taskset (spec 349 s, faults 115 s, unit tests 172 s for 1014 tests and 2 listed misses) and 5 min 40 s on all eight (spec 93 s, faults 38 s, unit tests 176 s). The table above stays as the run of 25d2e68 measured it.
+With the lvt cell, the row drv_3sigma and the third fault entry, `HOME= CI=true bash .ci/run` in fresh clones of commit 471aaa7 took 11 min 9 s pinned to two cores with taskset (spec 349 s, faults 115 s, unit tests 172 s for 1014 tests and 2 listed misses) and 5 min 40 s on all eight (spec 93 s, faults 38 s, unit tests 176 s). With the tile, at commit 44b6d1e, it took 11 min 33 s pinned to two cores (spec 370 s, faults 117 s, unit tests 175 s for 1072 tests and 2 listed misses). The table above stays as the run of 25d2e68 measured it.
 
 The tile's extraction and LVS, `signoff extract signoff/dense6t.toml dense6t_tile8x8` pinned to two cores with taskset at commit cb3133a, took 1.1 s to 1.3 s of wall time in three runs for its 384 devices.
 
