@@ -9,7 +9,7 @@ SPEC := signoff/dense6t.toml
 SPEC_RUN := build/signoff/dense6t/spec
 VALUES := doc/dense6t_values.csv
 PICTURES := doc/dense6t_cell.png doc/dense6t_tile8x8.png doc/dense6t_read_butterfly.png doc/dense6t_read_butterfly_mismatch.png \
-	doc/dense6t_write.png doc/dense6t_ncurve.png doc/dense6t_drv_histogram.png
+	doc/dense6t_write.png doc/dense6t_ncurve.png doc/dense6t_drv_histogram.png doc/dense6t_pattern.png
 DATASHEET := $(VALUES) doc/dense6t_values.rst $(PICTURES)
 
 .PHONY: venv unit cells signoff test datasheet sweep drv-curve
@@ -85,7 +85,9 @@ datasheet: venv cells
 	say $(VENV)/bin/coasize plot write $(SPEC_RUN)/$$folder doc/dense6t_write.png; \
 	folder=$$(least write_trip_current); \
 	say $(VENV)/bin/coasize plot ncurve $(SPEC_RUN)/$$folder doc/dense6t_ncurve.png; \
-	say $(VENV)/bin/python -m coasize.plot histogram $(VALUES) drv doc/dense6t_drv_histogram.png --spec $(SPEC)
+	say $(VENV)/bin/python -m coasize.plot histogram $(VALUES) drv doc/dense6t_drv_histogram.png --spec $(SPEC); \
+	folder=$$(least pattern_least_split); \
+	say $(VENV)/bin/coasize plot pattern $(SPEC_RUN)/$$folder doc/dense6t_pattern.png
 
 # the smaller hold lobe against the supply, outside make test: signoff sim of the retention bench, then a scan of each run
 drv-curve: venv cells

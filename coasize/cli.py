@@ -6,9 +6,9 @@ from coasize import datasheet, netlist, simulate, spec, sweep
 from coasize import sizing as sizing_module
 from coasize.layout import build
 from coasize.layout.bitcell import LayoutError
-from coasize.measure import butterfly, ncurve, wrdata, write
+from coasize.measure import butterfly, ncurve, pattern, wrdata, write
 
-PLOT_KINDS = ("butterfly", "write", "write_butterfly", "ncurve")
+PLOT_KINDS = ("butterfly", "write", "write_butterfly", "ncurve", "pattern")
 
 
 def command_netlist(args):
@@ -121,7 +121,7 @@ def main(argv=None):
         return 1
     except (sweep.SweepError, sizing_module.SizingError, LayoutError, datasheet.DatasheetError, spec.SpecError, FileNotFoundError,
             ModuleNotFoundError, wrdata.VectorFileError, butterfly.ButterflyError, write.WriteError,
-            ncurve.NCurveError) as error:
+            ncurve.NCurveError, pattern.PatternError) as error:
         print(f"coasize: {error}", file=sys.stderr)
         return 2
     return code or 0

@@ -13,8 +13,9 @@ matplotlib.use("Agg")
 from matplotlib import pyplot
 from matplotlib.patches import Rectangle
 
-from coasize import datasheet, retention, spec
+from coasize import datasheet, pattern, retention, spec
 from coasize.measure import butterfly, ncurve, write, write_butterfly
+from coasize.measure import pattern as pattern_measure
 
 SIZE = (9.0, 4.5)
 DPI = 100
@@ -132,11 +133,45 @@ def ncurve_figure(run_dir):
     return figure
 
 
+def pattern_figure(run_dir):
+    run = pattern_measure.read(run_dir)
+    lines = pattern_measure.bitlines(run_dir, run["rows"], run["columns"])
+    least = min(pattern_measure.reads(run), key=lambda read: read[4] if read[3] else -read[4])
+    flips = [flip for flip in pattern_measure.write_flips(run) if flip[3] is not None]
+    if not flips:
+        raise PlotError(f"{run_dir}: no write flips a cell")
+    slowest = max(flips, key=lambda flip: flip[3])
+
+    figure, axes = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI, layout="constrained")
+    for panel, (index, row, column), kind in ((axes[0], least[:3], "read"), (axes[1], slowest[:3], "write")):
+        start = index * pattern.SLOT
+        window = (lines["time"] >= start) & (lines["time"] <= start + pattern.SLOT)
+        time = lines["time"][window] - start
+        panel.plot(time, lines[f"v(wl{row})"][window], color="tab:gray", label=f"WL{row}")
+        panel.plot(time, lines[f"v(bl{column})"][window], color=FIRST, label=f"BL{column}")
+        panel.plot(time, lines[f"v(blb{column})"][window], color=SECOND, label=f"BLB{column}")
+        panel.set_xlabel(f"time in slot {index} (ns)")
+        panel.set_ylabel("V")
+        panel.grid(alpha=0.3)
+    sense = pattern.WORDLINE_ON + pattern.EDGE / 2 + pattern.SENSE_DELAY
+    index, row, column, _ = slowest
+    start = index * pattern.SLOT
+    window = (run["time"] >= start) & (run["time"] <= start + pattern.SLOT)
+    axes[1].plot(run["time"][window] - start, run["states"][row, column][window], color=MARK, label="q - qb")
+    axes[0].axvline(sense, color=MARK, linestyle="--", label=f"sense, split {abs(least[4]):.3f} V")
+    axes[0].set_title(f"read of row {least[1]}, least split (column {least[2]})")
+    axes[1].set_title(f"write of row {slowest[1]}, slowest flip (column {slowest[2]}, {slowest[3] * 1000:.0f} ps)")
+    for panel in axes:
+        panel.legend(loc="center right", fontsize="small")
+    return figure
+
+
 FIGURES = {
     "butterfly": butterfly_figure,
     "write": write_figure,
     "write_butterfly": write_butterfly_figure,
     "ncurve": ncurve_figure,
+    "pattern": pattern_figure,
 }
 
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 # benches whose figures need the wrdata files read, each served by the module of its name
-KINDS = ("butterfly", "write", "write_butterfly", "ncurve")
+KINDS = ("butterfly", "write", "write_butterfly", "ncurve", "pattern")
 
 
 def main(argv=None):

@@ -144,7 +144,7 @@ Magic's full rules want every diffusion within 15 um of a tap contact of its wel
      - as VDD
      - ground and p-well
 
-``signoff run signoff/dense6t.toml --only drc,lvs,pex,lef`` at commit cb3133a passed the four checks for the tile, drc on the PDK's KLayout deck and Magic's full rules, and lvs with pins and device sizes on 384 devices and 26 ports. Its lef item gives 21.36 by 20.44 um and its lvs figure dense6t_tile8x8.area_um2 is 436.6 um2, so the area per bit is 6.822 um2 against the 6.2853 um2 of the bitcell, 8.5% more for the straps. The density rules are not run on the tile yet. They wait for its fill, which is an open part of the row pattern.
+``signoff run signoff/dense6t.toml --only drc,lvs,pex,lef`` at commit cb3133a passed the four checks for the tile, drc on the PDK's KLayout deck and Magic's full rules, and lvs with pins and device sizes on 384 devices and 26 ports. Its lef item gives 21.36 by 20.44 um and its lvs figure dense6t_tile8x8.area_um2 is 436.6 um2, so the area per bit is 6.822 um2 against the 6.2853 um2 of the bitcell, 8.5% more for the straps. The tile's density is in the section Density below.
 
 Operation conditions and results
 --------------------------------
@@ -153,7 +153,7 @@ Sign-off simulates each testbench on the netlist extracted from the layout, at t
 
 ``make datasheet`` runs the spec check of sign-off, copies its spec/values.csv to doc/dense6t_values.csv and writes the tables below from that copy and the specification with ``coasize datasheet``. tests/test_datasheet.py checks that the committed tables are what the command writes from the committed copy.
 
-``make datasheet`` stops where sign-off fails. The run that made the tables below, whose command and commit open them, passed the target through, with every row that has a figure met and the row pattern open. The table Margins gives the worst figure of every row with a limit and how far it lies inside. The stretch row write_noise_margin has no figure in this run. At sf and -40 C and at sf and 27 C the write butterfly gap of the lvt cell widens from its crossing to the end of the forced range, the post finds no neck there, and signoff then writes no value of the row (doc/design_review.rst, case 17).
+``make datasheet`` stops where sign-off fails. The run that made the tables below, whose command and commit open them, passed the target through, with every row that has a figure met. The table Margins gives the worst figure of every row with a limit and how far it lies inside. The stretch row write_noise_margin has no figure in this run. At sf and -40 C and at sf and 27 C the write butterfly gap of the lvt cell widens from its crossing to the end of the forced range, the post finds no neck there, and signoff then writes no value of the row (doc/design_review.rst, case 17).
 
 .. include:: dense6t_values.rst
 
@@ -200,6 +200,86 @@ Sign-off gives sample N the seed N at every condition. No sample holds the great
    The smaller hold lobe of the extracted cell without mismatch against the supply on 10 mV steps from 20 mV to 600 mV, at each corner at -40 C (dashed) and 125 C, with the DRV of each condition's bisection as a dot and the limit dotted.
 
 ``make drv-curve`` made the curves and doc/dense6t_drv_curve.csv with scripts/drv_curve.py, at the commit that the first line of the CSV file names. It runs ``signoff sim signoff/dense6t.toml retention --samples 0 --at temp=-40,125 -j 8`` and then ``coasize.retention.scan`` on the grid in each of its run folders, with the same header, netlist and deck as the bisection there. The target is not part of ``make test`` or CI. At every condition the lowest supply of the grid that holds is the first at or above the DRV of the bisection, and every supply above it holds, and the script fails where this is not so. Above the DRV the lobe grows almost linearly, by about 0.56 mV for each mV of supply between 0.40 V and 0.45 V at fs and 125 C, whose nominal DRV of 0.348 V is the highest of the ten conditions. There the lobe is 56.5 mV at 0.45 V.
+
+Pattern test
+~~~~~~~~~~~~
+
+The testbench pattern.sp writes and reads the extracted dense6t_tile8x8 as a memory. ``python3 -m coasize.pattern dense6t benches/dense6t/pattern.sp`` writes it from the sequence in coasize/pattern.py. The wordline drivers, the precharge to VDD and the write drivers to ground are ideal elements of the testbench, none of them in the tile, so each bitline carries only the tile's own load. Each slot of the sequence writes or reads one whole row. A write drives all 16 bitlines, so each write half-selects the 56 cells of the other rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Operations
+     - Rows
+   * - checkerboard
+     - write every row with bit (row + column) mod 2, then read every row
+     - 0 to 7
+   * - inverse
+     - the same with the inverse pattern
+     - 0 to 7
+   * - march up
+     - write 0 and read 0, row by row
+     - 0 up to 7
+   * - march down
+     - write 1 and read 1, row by row
+     - 7 down to 0
+
+That is 64 slots and 256 reads, in which every cell is written and read in both states, four reads of each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time in the 2 ns slot
+   * - precharge released, write driver on the bitline that goes low
+     - 0.3 ns
+   * - wordline up, with 50 ps edges
+     - 0.4 ns to 1.4 ns
+   * - read decided
+     - 0.725 ns, 0.3 ns after the wordline is half way up
+   * - precharge back on, write drivers off
+     - 1.5 ns
+
+The post ``python3 -m coasize.post pattern`` decides each read by the sign of BL - BLB at the sense time and counts a split under 50 mV, an assumed sense amplifier offset, as a wrong read, so that a cell that drives nothing fails rather than reading noise. It prints errors, the least split in the sense of the written bit, the slowest read, from the wordline half way up until the split reaches 50 mV, and the slowest write, from the wordline half way up until the cell crosses over. The last three are the stretch rows pattern_least_split, pattern_read_time and pattern_write_time. The tables above give each figure at every condition.
+
+.. figure:: dense6t_pattern.png
+   :alt: bitlines and wordline of the read with the least split and of the slowest write
+
+   The read with the least split and the slowest write at |pattern_least_split least|, where the least split is least. ``make datasheet`` draws it with ``coasize plot pattern`` from the same run as the tables.
+
+A read lets the low bitline fall to ground within the sense time, since eight cells load it lightly. The high bitline sags with it, pulled down by its coupling to the neighbouring falling bitline, until the access device turns on at about VDD less its threshold. The least split at sense time is therefore about 1.2 V at every condition.
+
+The post checks each wordline against the sequence before it counts, and a run whose wordlines are out of step fails. tests/test_pattern.py runs the testbench on the tile schematic at tt and 27 C and compares q - qb of all 64 cells at the end of each phase with the written pattern. With a tile whose cell in row 3 and column 5 has its wordline tied to ground, the same counter finds exactly the four reads of that cell wrong. tests/test_pattern_meas.py holds the post's read and write times against ngspice's own measure on a tile of one row and two columns at ss and -40 C, within 2 ps.
+
+Density
+~~~~~~~
+
+The PDK's density deck bounds the cover of li1 and met1 to met4 at 60% of the tile and met5 at 76%, with no minimum. Fill could only raise a layer towards its bound, so none is drawn. The drc check of ``signoff run signoff/dense6t.toml`` with density on the tile logged the cover below, and tests/test_density.py holds the tile's own cover against the same bounds and against that log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Cover
+     - Bound
+   * - li1
+     - 18.3%
+     - 60%
+   * - met1
+     - 57.9%
+     - 60%
+   * - met2
+     - 24.4%
+     - 60%
+   * - met3
+     - 11.3%
+     - 60%
+   * - met4, met5
+     - 0%
+     - 60%, 76%
+
+The met1 rails, wordlines and pads leave 2.1 points to the bound.
 
 Corner sections
 ~~~~~~~~~~~~~~~

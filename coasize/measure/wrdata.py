@@ -8,7 +8,7 @@ class VectorFileError(ValueError):
     pass
 
 
-def read(path, names=None, least_rows=2):
+def read(path, names=None, least_rows=2, scale=False):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     The first column is the sweep scale. names lists the vectors expected after it, in order.
@@ -43,4 +43,7 @@ def read(path, names=None, least_rows=2):
         raise VectorFileError(f"{path}: {len(rows)} rows, at least {least_rows} needed")
 
     table = np.array(rows)
-    return {name: table[:, column + 1] for column, name in enumerate(names)}
+    found = {name: table[:, column + 1] for column, name in enumerate(names)}
+    if scale:
+        found[header[0]] = table[:, 0]
+    return found

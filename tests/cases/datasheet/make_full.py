@@ -37,6 +37,16 @@ def main(out=HERE / "full.csv"):
     rows += [["drv", f"{corner} temp={temp} sample {sample}", f"{draw.gauss(centre, 0.015):.3f}", "V", "layout"]
              for (corner, temp), centre in DRV_CENTRES.items() for sample in range(1, 41)]
 
+    # made up, not simulated: the pattern rows at every corner at -40 and 125 C
+    conditions = [(corner, temp) for corner in CORNERS for temp in (-40, 125)]
+    rows += [["pattern", f"{corner} temp={temp}", "0.0", "", "layout"] for corner, temp in conditions]
+    rows += [["pattern_least_split", f"{corner} temp={temp}", f"{draw.uniform(1.2, 1.3):.4f}", "V", "layout"]
+             for corner, temp in conditions]
+    rows += [["pattern_read_time", f"{corner} temp={temp}", f"{draw.uniform(0.025, 0.04):.5f}", "ns", "layout"]
+             for corner, temp in conditions]
+    rows += [["pattern_write_time", f"{corner} temp={temp}", f"{draw.uniform(0.06, 0.09):.5f}", "ns", "layout"]
+             for corner, temp in conditions]
+
     # the pair of drv_3sigma, from the drv samples at fs and 125 C
     samples = [float(row[2]) for row in rows if row[0] == "drv" and row[1].startswith("fs temp=125 ")]
     mean, sigma = statistics.fmean(samples), statistics.stdev(samples)

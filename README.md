@@ -4,7 +4,7 @@ coasize sizes six-transistor SRAM bitcells for the SKY130 process. It sweeps the
 
 ## Design
 
-The tool is to be proven on two cells, each drawn as a bitcell, a strap cell and an 8x8 tile and signed off after extraction. So far dense6t is drawn in all three. The bitcell passes every check of sign-off after extraction. The tile passes drc, lvs, pex and lef as a block. The density rules are not yet run on the tile, since its fill and its pattern bench are not built, and both stay open under the row dense6t:spec:pattern of signoff/pending. The strap passes drc, pex and lef, while signoff's lvs refuses its schematic, which holds no device, so its lvs item is an open 'tool:' row and `signoff run signoff/dense6t.toml` ends in SIGNOFF OPEN. retention6t is not built, and signoff/pending lists its rows.
+The tool is to be proven on two cells, each drawn as a bitcell, a strap cell and an 8x8 tile and signed off after extraction. So far dense6t is drawn in all three. The bitcell passes every check of sign-off after extraction. The tile passes drc with the PDK's density rules, lvs, pex and lef as a block, and the pattern testbench writes and reads it after extraction at every corner at -40 and 125 C without a wrong read. The strap passes drc, pex and lef, while signoff's lvs refuses its schematic, which holds no device, so its lvs item is an open 'tool:' row and `signoff run signoff/dense6t.toml` ends in SIGNOFF OPEN. retention6t is not built, and signoff/pending lists its rows.
 
 | Design | Purpose | Sizing file |
 |---|---|---|
@@ -52,7 +52,7 @@ On a fresh machine, from the repository's root:
 | `make cells` | makes `.venv`, then for each cells/DESIGN/sizing.toml writes the schematics of the bitcell, the strap and the tile beside it and their layouts into build/gds and build/lef |
 | `make test` | `make venv`, the unit tests, `make cells` and `make signoff`, in that order |
 
-`make sweep` is the main job. The sweep runs its nominal stage, which includes the DRV without mismatch, sorts the survivors into a dense and a fast set, and screens the set members over every row with samples. The pattern bench of the tile and the retention design are not built yet, and signoff/pending lists each open item.
+`make sweep` is the main job. The sweep runs its nominal stage, which includes the DRV without mismatch, sorts the survivors into a dense and a fast set, and screens the set members over every row with samples. The retention design is not built yet, and signoff/pending lists each open item.
 
 | Target | What it does |
 |---|---|
@@ -296,10 +296,13 @@ Two inverters hold no state below 2 ln 2 kT/q, which is 28 mV at -40 C, so a cel
 | currents.sp | read_current, standby_leakage, pullup_current, read_current_mismatch | 45, of which 40 samples |
 | ncurve.sp | write_trip_current | 15 |
 | retention.sp | drv, drv_3sigma | 320, 40 samples at each of 8 conditions, of which the 40 at fs and 125 C serve both rows |
+| pattern.sp | pattern, pattern_least_split, pattern_read_time, pattern_write_time | 10, on the tile |
 
 A butterfly that crosses five, seven or more times has a third stable state between the stored ones, which a weak cell shows under read bias. The butterfly post judges each stored state by the outer lobe beside it, while the sweep fails such a candidate and the retention command stops on it (doc/design_review.rst, case 16).
 
-The spec check makes 545 runs. The faults check plants tests/faults/pulldown_to_access.patch twice, once for each of read_snm_mismatch and read_snm_3sigma, and makes 80 runs on each faulted copy after its rebuild. It plants tests/faults/old_sizing.patch, which restores the svt sizing of 0.42/0.56/1.12 um, for drv_3sigma and makes 40 retention runs on that copy.
+The pattern testbench is written by `python3 -m coasize.pattern dense6t benches/dense6t/pattern.sp` from the sequence in coasize/pattern.py, and its post, `python3 -m coasize.post pattern`, reads the wordlines, bitlines and the q - qb of every cell back against the same sequence. doc/dense6t.rst, section Pattern test, gives the sequence, the timing and the decision.
+
+The spec check makes 555 runs. The faults check plants tests/faults/pulldown_to_access.patch twice, once for each of read_snm_mismatch and read_snm_3sigma, and makes 80 runs on each faulted copy after its rebuild. It plants tests/faults/old_sizing.patch, which restores the svt sizing of 0.42/0.56/1.12 um, for drv_3sigma and makes 40 retention runs on that copy. It plants tests/faults/wordline_pin.patch, which leaves the wordline of row 3 of the tile apart from its pin in both the layout and the tile schematic, for pattern and makes the 10 pattern runs on that copy.
 
 Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI=true bash .ci/run` in two fresh clones of commit 25d2e68, one pinned to two cores with taskset (so `make signoff` ran with `-j 2`) and one on all eight cores of this machine. Neither clone had ../shared beside it, so lock had nothing to compare. The drv row alone is `signoff sim signoff/dense6t.toml retention --samples 40` in the working tree at the same commit, pinned to two other cores with `-j 2` while the two-core clone ran, and on all eight cores with `-j 8` with nothing else running.
 
