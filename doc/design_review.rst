@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. A second review of the plan (issue 6) added the cases 12 to 14, whose figures stand in doc/second_review_cases.rst. A review of the plan after the dense cell raised the findings S1 to S5, which have a table of their own below. The plan's third review, after the selection landed, raised the findings T1 to T7, listed in the section Third round. The re-sizing of dense6t (issue 16) added the cases 15 to 17, and its tile (issue 17) the case 18. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in the budgets. It found eleven, and each changed the plan. A second review of the plan (issue 6) added the cases 12 to 14, whose figures stand in doc/second_review_cases.rst. A review of the plan after the dense cell raised the findings S1 to S5, which have a table of their own below. The plan's third review, after the selection landed, raised the findings T1 to T7, listed in the section Third round. The re-sizing of dense6t (issue 16) added the cases 15 to 17, its tile (issue 17) the case 18 and its pattern test (issue 18) the cases 19 and 20. The table gives each finding's failing case, its fix and the test or run of this project that covers it. A finding whose test or run has not run yet is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,16 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - The generator counts how many bitcells fit between two strap columns while every diffusion stays within 15 um of a tap contact (11 for dense6t) and adds middle strap columns as needed. The same drc check passed the 16-column tile with its middle strap column.
      - tests/test_tile.py places 11 and 12 columns, and its own reach check, which grows each tap contact as Magic's rules do, passes the built tiles of 8, 11, 12 and 16 columns and fails the 12- and 16-column tiles drawn without a middle strap.
+   * - 19
+     - A fault in the tile's layout alone, such as a wordline pin left off or a bitcell left out, stops signoff's extraction before the pattern runs, since the port has no label or the layout no longer matches the schematic. The pattern row then fails on an error and not on a wrong read, so the entry would be counted caught without the bench seeing it.
+     - medium
+     - The fault patch tests/faults/wordline_pin.patch changes the tile generator in both views. The placement list gives row 3 an inner wordline, so the tile schematic leaves the port WL3 joined to nothing, and the router puts the pin WL3 on a met3 pad of its own. The faulted tile extracts, and the bench counts wrong reads.
+     - The faults check of ``signoff run signoff/dense6t.toml`` on the working tree that became commit 6a8a687 caught the entry on the pattern row with 16 wrong reads at each of the 10 conditions. Of the 32 reads of row 3, the other 16 landed above the sense offset in the right sense, which the floating inner wordline allows, and the count was not explored further.
+   * - 20
+     - The pattern post first measured each read and write time from the wordline's middle only, so a bitline that moved earlier read as 5 ps where ngspice's own measure gave -9 ps on the tile schematic at ss and -40 C. The deck writer also kept four digits of each PWL time, so from 100 ns on a 50 ps edge collapsed to one time or doubled.
+     - low
+     - The post searches from where the wordline starts to rise, and times before its middle come out negative. The deck writer keeps six digits.
+     - tests/test_pattern_meas.py holds the post's read and write times against ngspice's measure within 2 ps on a tile of one row and two columns at ss and -40 C. test_deck_time_points_increase and test_deck_wordlines_are_half_way_up_where_the_post_measures_from in tests/test_pattern.py hold the deck.
 
 History of the figures
 ----------------------
@@ -348,7 +358,7 @@ The plan's third review worked cases through the plan after the selection landed
      - In the PDK's density deck that signoff runs, li1 and met1 to met4 may cover at most 60% of the whole tile (40% or more left clear) and met5 at most 76%, and no layer has a minimum. Fill only adds cover, so it can only bring a layer nearer that single maximum. On the foundry bitcell li1 covers 48%, met1 39% and met2 40%.
      - low
      - The density check runs on the finished tile, fill goes only on a layer that misses its rule there, and a unit test compares the density of each layer of the built tile, fill counted, with the deck's maximum.
-     - Not built. The issue "Write-and-read pattern test on the extracted dense6t tile" builds it with the density and fill of the finished tile.
+     - The configuration sets density on dense6t_tile8x8, and its drc check passes. No layer misses its bound, so no fill is drawn, and met1 comes nearest at 57.9%. tests/test_density.py holds each layer's cover of the built tile against the deck's bound and against the deck's own log (doc/dense6t.rst, Density).
    * - T6
      - Halving 0.02 V to 0.60 V with no grid never lands on 0.450 V. A sample whose butterfly opens between 0.4499 V and 0.4500 V then passes the screen at the limit, yet the bench gives it 0.4505 V.
      - low

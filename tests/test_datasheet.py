@@ -66,8 +66,9 @@ def test_rows_of_the_full_case():
     assert rows["drv"].kind == "samples" and len(rows["drv"].values) == 8
     assert rows["drv"].greatest() == (0.421, "fs, 125 C, sample 16", "fs_temp_125_sample_16")
     assert rows["drv"].status() == "met"
-    assert rows["pattern"].reason == "signoff/dense6t.toml has no bench or cell named pattern"
-    assert {name for name, row in rows.items() if row.kind == "absent"} == {"pattern", "critical_charge"}
+    assert rows["pattern"].status() == "met"
+    assert rows["critical_charge"].reason == "signoff/dense6t.toml has no bench or cell named seu"
+    assert {name for name, row in rows.items() if row.kind == "absent"} == {"critical_charge"}
 
 
 def test_tables_of_the_full_case():
@@ -80,7 +81,7 @@ def test_tables_of_the_full_case():
     assert "   * - sf\n     - 125 C\n     - 40\n     - 0.3155\n     - 0.01178\n     - 0.2802\n" in text
     assert "   * - sf\n     - 125 C\n     - 40\n     - 0.2926\n     - 29\n     - 0.3155\n     - 0.01178\n" in text
     assert "   * - read_current\n     - ss, 125 C\n     - 139.8\n     - uA\n     - at least 15 uA\n     - met\n" in text
-    assert "   * - pattern\n     - at most 0\n     - signoff/dense6t.toml has no bench or cell named pattern\n" in text
+    assert "   * - critical_charge\n     - stretch row\n     - signoff/dense6t.toml has no bench or cell named seu\n" in text
     assert ".. list-table:: drv, data retention voltage (V), at most 0.45 V, met\n" in text
     assert "     - Samples\n     - Greatest\n     - Sample of the greatest\n     - Mean\n" in text
     assert "   * - fs\n     - 125 C\n     - 40\n     - 0.421\n     - 16\n" in text
@@ -104,7 +105,8 @@ def test_margins_of_the_full_case():
     assert "   * - read_snm_3sigma\n     - 0.2802\n     - sf, 125 C, mean less three sigma of 40 samples\n" in text
     assert "   * - cell_area\n     - 7.208\n     - the bounding box of dense6t_cell\n     - at most 8 um2\n" in text
     margins = text[text.index("Worst figure and margin"):text.index("Figures at each corner")]
-    assert "hold_snm" not in margins and "pattern" not in margins
+    assert "hold_snm" not in margins and "critical_charge" not in margins
+    assert "   * - pattern\n     - 0\n" in margins
 
 
 @pytest.mark.parametrize("old, new, row, margin", [
@@ -172,7 +174,7 @@ def test_least_folder(row, folder):
 
 
 @pytest.mark.parametrize("row, message", [
-    ("pattern", "holds no pattern: signoff/dense6t.toml has no bench or cell named pattern"),
+    ("critical_charge", "holds no critical_charge: signoff/dense6t.toml has no bench or cell named seu"),
     ("read_snm_3sigma", "judged by its statistic 3sigma and has no least"),
     ("cell_area", "cell_area is a figure of the layout and has no run folder"),
     ("nokit", "name no row 'nokit'"),
@@ -360,8 +362,8 @@ def test_only_the_first_line_may_be_a_note(tmp_path):
     ('"ff temp=125, 3sigma of 40 samples",0.31', '"ff temp=125, mean of 40 samples",0.31', "names the statistic 3sigma"),
     ("cell_area,the bounding box of dense6t_cell,7.2078,um2,layout\n", "",
      "has no cell_area, which signoff/dense6t.limits.toml names"),
-    ("cell_area,", "pattern,ss temp=125,0,,layout\ncell_area,",
-     "values of pattern, whose figure pattern.errors comes from no bench or cell"),
+    ("cell_area,", "critical_charge,ss temp=125,1.0,fC,layout\ncell_area,",
+     "values of critical_charge, whose figure seu.critical_charge comes from no bench or cell"),
     ("drv,fs temp=125 sample 40,0.388,V,layout\n", "",
      "has no drv at 'fs temp=125 sample 40', which signoff/dense6t.limits.toml names"),
     ("drv,fs temp=125 sample 40,", "drv,tt temp=125 sample 40,",
@@ -475,8 +477,9 @@ def test_command_exit_codes(tmp_path, capsys):
     assert capsys.readouterr().err.startswith("coasize: ")
     assert not (tmp_path / "bad.rst").exists()
 
-    assert cli.main(["least", str(values), "pattern", "--spec", CONFIG]) == 2
-    assert capsys.readouterr().err == f"coasize: {values} holds no pattern: {CONFIG} has no bench or cell named pattern\n"
+    assert cli.main(["least", str(values), "critical_charge", "--spec", CONFIG]) == 2
+    assert capsys.readouterr().err == (f"coasize: {values} holds no critical_charge: {CONFIG} has no bench or cell "
+                                       f"named seu\n")
     assert cli.main(["least", str(values), "drv", "--spec", "signoff/absent.toml"]) == 2
     assert capsys.readouterr().err == "coasize: specification file not found: signoff/absent.toml\n"
 

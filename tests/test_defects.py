@@ -62,7 +62,7 @@ def test_post_refuses_a_bench_without_one():
     result = run_post("currents", ROOT)
 
     assert result.returncode == 2
-    assert result.stderr == "usage: python3 -m coasize.post {butterfly,write,write_butterfly,ncurve}\n"
+    assert result.stderr == "usage: python3 -m coasize.post {butterfly,write,write_butterfly,ncurve,pattern}\n"
 
 
 def test_files_are_those_of_the_generator(tmp_path):

@@ -493,3 +493,28 @@ def test_cell_never_written_fails_each_of_its_reads(healthy, tied):
 def test_cell_never_written_is_the_only_wrong_state(tied):
     found = measure.state_errors(measure.read(tied))
     assert {(row, column) for _, row, column in found} == {(3, 5)}
+
+
+# the second method as signoff runs the bench, on the tile schematic at one condition
+
+@pytest.fixture(scope="module")
+def signoff_run(tmp_path_factory):
+    if shutil.which("signoff") is None:
+        raise AssertionError("signoff is not on PATH")
+    out = tmp_path_factory.mktemp("signoff_pattern")
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    command = ["signoff", "sim", "signoff/dense6t.toml", "pattern", "--schematic", "--corner", "tt",
+               "--at", "temp=27", "--samples", "0", "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, f"{' '.join(command)} exited {done.returncode}: {done.stdout[-800:]}{done.stderr}"
+    folders = [path.parent for path in out.rglob(measure.STATES)]
+    assert len(folders) == 1, f"{len(folders)} run folders with {measure.STATES} under {out}"
+    return folders[0], done.stdout
+
+
+def test_signoff_sim_on_the_schematic_holds_every_cell_at_each_phase_end(signoff_run):
+    folder, printed = signoff_run
+    run = measure.read(folder)
+    assert (run["rows"], run["columns"]) == (8, 8)
+    assert measure.state_errors(run) == []
+    assert re.search(r"\berrors=0\b", printed), printed[-800:]

@@ -145,7 +145,7 @@ def test_histogram_of_a_missing_or_garbled_file_fails(tmp_path, capsys, at_root,
 
 @pytest.mark.parametrize("row, message", [
     ("read_snm", "row read_snm has no samples"),
-    ("pattern", "holds no pattern"),
+    ("critical_charge", "holds no critical_charge"),
     ("nokit", "name no row 'nokit'"),
 ])
 def test_histogram_of_a_row_without_samples_fails(tmp_path, capsys, at_root, row, message):

@@ -51,7 +51,7 @@ def test_dense6t_with_its_includes(monkeypatch):
     assert specification.files["read_snm_3sigma"] == Path("signoff/dense6t.rows.toml")
     assert specification.rows["read_snm_3sigma"]["statistic"] == "3sigma"
     assert {"write_margin_mismatch", "read_current_mismatch", "write_noise_margin"} <= set(specification.rows)
-    assert specification.benches == ("butterfly", "write", "write_butterfly", "currents", "retention", "ncurve")
+    assert specification.benches == ("butterfly", "write", "write_butterfly", "currents", "retention", "ncurve", "pattern")
     assert specification.cells == ("dense6t_cell", "dense6t_strap", "dense6t_tile8x8")
 
     assert specification.conditions("read_snm_mismatch") == [Condition("ff", 125), Condition("sf", 125)]
