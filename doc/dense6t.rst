@@ -255,7 +255,7 @@ The post checks each wordline against the sequence before it counts, and a run w
 Density
 ~~~~~~~
 
-The PDK's density deck bounds the cover of li1 and met1 to met4 at 60% of the tile and met5 at 76%, with no minimum. Fill could only raise a layer towards its bound, so none is drawn. The drc check of ``signoff run signoff/dense6t.toml`` with density on the tile logged the cover below, and tests/test_density.py holds the tile's own cover against the same bounds and against that log.
+The PDK's density deck bounds the cover of li1 and met1 to met4 at 60% of the tile and met5 at 76%, with no minimum. Fill could only raise a layer towards its bound, so none is drawn. The drc check of ``signoff run signoff/dense6t.toml --only drc`` at commit ee9c1ad, with density on the tile, passed and logged the cover below, and tests/test_density.py holds the tile's own cover against the same bounds and against that log.
 
 .. list-table::
    :header-rows: 1
