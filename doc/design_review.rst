@@ -106,7 +106,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - A fault in the tile's layout alone, such as a wordline pin left off or a bitcell left out, stops signoff's extraction before the pattern runs, since the port has no label or the layout no longer matches the schematic. The pattern row then fails on an error and not on a wrong read, so the entry would be counted caught without the bench seeing it.
      - medium
      - The fault patch tests/faults/wordline_pin.patch changes the tile generator in both views. The placement list gives row 3 an inner wordline, so the tile schematic leaves the port WL3 joined to nothing, and the router puts the pin WL3 on a met3 pad of its own. The faulted tile extracts, and the bench counts wrong reads.
-     - The faults check of ``signoff run signoff/dense6t.toml`` on the working tree that became commit 6a8a687 caught the entry on the pattern row with 16 wrong reads at each of the 10 conditions. Of the 32 reads of row 3, the other 16 landed above the sense offset in the right sense, which the floating inner wordline allows, and the count was not explored further.
+     - The faults check of ``.ci/run`` at commit ebca80b caught the entry on the pattern row with 16 wrong reads at each of the 10 conditions. Of the 32 reads of row 3, the other 16 landed above the sense offset in the right sense, which the floating inner wordline allows, and the count was not explored further.
    * - 20
      - The pattern post first measured each read and write time from the wordline's middle only, so a bitline that moved earlier read as 5 ps where ngspice's own measure gave -9 ps on the tile schematic at ss and -40 C. The deck writer also kept four digits of each PWL time, so from 100 ns on a 50 ps edge collapsed to one time or doubled.
      - low
@@ -368,4 +368,4 @@ The plan's third review worked cases through the plan after the selection landed
      - The fault entry of the pattern test extracts the tile a second time and repeats its 10 tile runs of 20 s to 60 s each, 3 to 10 CPU minutes a design. Both designs then need 55 to 82 CPU minutes, close to the 45-minute mark on 2 cores.
      - low
      - The budget counts the fault entry, and the landing that brings the first tile times the pattern runs and the whole of CI on 2 cores.
-     - Not built. The issue "Write-and-read pattern test on the extracted dense6t tile" measures the pattern runs, the fault entry and the whole of CI on 2 cores.
+     - Measured at commit ebca80b pinned to two cores: the 10 pattern runs took 495 CPU seconds, 49.5 s a run, the fault entry 3 s to patch and rebuild and 464 s for its 10 runs one after another, and the whole ``.ci/run`` 23 min 49 s (README, Sign-off).

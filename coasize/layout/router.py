@@ -72,8 +72,9 @@ class Router:
         self.plan = plan
         self.places = {place.instance: place for place in places}
         self.tracks = {"cell": cell_tracks(plan), "strap": strap_tracks(plan)} if tracks is None else tracks
-        for kind in sorted({place.kind for place in places} - set(self.tracks)):
-            raise RouteError(f"no tracks are given for the {kind}")
+        missing = sorted({place.kind for place in places} - set(self.tracks))
+        if missing:
+            raise RouteError(f"no tracks are given for the {' and the '.join(missing)}")
         for kind, found in self.tracks.items():
             outline = Box(0.0, 0.0, self.width(kind), plan.height)
             for index, track in enumerate(found):
@@ -92,7 +93,6 @@ class Router:
             for track in self.tracks[place.kind]:
                 self.claim(place.instance, track, nets[track.net])
         self.tile_width = round(max(place.x + self.width(place.kind) for place in places), 4)
-        self.tile_height = round(max(place.y for place in places) + plan.height, 4)
         self.lines = {}
 
     def width(self, kind):
