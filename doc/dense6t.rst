@@ -204,7 +204,7 @@ Sign-off gives sample N the seed N at every condition. No sample holds the great
 Pattern test
 ~~~~~~~~~~~~
 
-The testbench pattern.sp writes and reads the extracted dense6t_tile8x8 as a memory. ``python3 -m coasize.pattern dense6t benches/dense6t/pattern.sp`` writes it from the sequence in coasize/pattern.py. The wordline drivers, the precharge to VDD and the write drivers to ground are ideal elements of the testbench, none of them in the tile, so each bitline carries only the tile's own load. Each slot of the sequence writes or reads one whole row. A write drives all 16 bitlines, so each write half-selects the 56 cells of the other rows.
+The testbench pattern.sp writes and reads the extracted dense6t_tile8x8 as a memory. ``python3 -m coasize.pattern dense6t benches/dense6t/pattern.sp`` writes it from the sequence in coasize/pattern.py. The wordline drivers, the precharge to VDD and the write drivers to ground are ideal elements of the testbench, none of them in the tile, so each bitline carries only the tile's own load. Each slot of the sequence writes or reads one whole row. A write pulls one bitline of each column to ground and holds the other at VDD, so each write half-selects the 56 cells of the other rows.
 
 .. list-table::
    :header-rows: 1

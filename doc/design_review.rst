@@ -106,7 +106,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - A fault in the tile's layout alone, such as a wordline pin left off or a bitcell left out, stops signoff's extraction before the pattern runs, since the port has no label or the layout no longer matches the schematic. The pattern row then fails on an error and not on a wrong read, so the entry would be counted caught without the bench seeing it.
      - medium
      - The fault patch tests/faults/wordline_pin.patch changes the tile generator in both views. The placement list gives row 3 an inner wordline, so the tile schematic leaves the port WL3 joined to nothing, and the router puts the pin WL3 on a met3 pad of its own. The faulted tile extracts, and the bench counts wrong reads.
-     - The faults check of ``.ci/run`` at commit ebca80b caught the entry on the pattern row with 16 wrong reads at each of the 10 conditions. Of the 32 reads of row 3, the other 16 landed above the sense offset in the right sense, which the floating inner wordline allows, and the count was not explored further.
+     - The faults check of ``.ci/run`` at commit ebca80b caught the entry on the pattern row with 16 wrong reads at each of the 10 conditions. At every condition the 16 wrong reads were all reads of row 3, and the other 16 reads of row 3 landed in the written sense, at 7 of the 10 conditions because every read of row 3 gave BL below BLB. Why the bitlines split at all in a read of row 3, whose inner wordline floats, was not explored further.
    * - 20
      - The pattern post first measured each read and write time from the wordline's middle only, so a bitline that moved earlier read as 5 ps where ngspice's own measure gave -9 ps on the tile schematic at ss and -40 C. The deck writer also kept four digits of each PWL time, so from 100 ns on a 50 ps edge collapsed to one time or doubled.
      - low

@@ -10,6 +10,7 @@ from coasize.layout.bitcell import STRAP_WIDTH
 from coasize.layout.draw import to_dbu
 from coasize.layout.router import HORIZONTAL, VERTICAL, RouteError, Router, Track, cell_tracks, strap_tracks
 from coasize.layout.rules import LAYERS, RULES
+from flattened import flat, flat_labels
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -41,25 +42,10 @@ def refused(call, *names):
         assert name in str(refusal.value), f"{name} is not named in: {refusal.value}"
 
 
-def flat(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-
-
 def top_labels(layout, cell, name):
     index = layout.layer(*LAYERS[f"{name}.label"])
     return [(shape.text_string, db.Point(shape.text_pos.x, shape.text_pos.y))
             for shape in cell.shapes(index).each() if shape.is_text()]
-
-
-def flat_labels(layout, cell, name):
-    found = []
-    shapes = cell.begin_shapes_rec(layout.layer(*LAYERS[f"{name}.label"]))
-    while not shapes.at_end():
-        if shapes.shape().is_text():
-            text = shapes.shape().text.transformed(shapes.trans())
-            found.append((text.string, db.Point(text.x, text.y)))
-        shapes.next()
-    return found
 
 
 def nets_on(layout, cell, name, point):

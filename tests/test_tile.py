@@ -9,6 +9,7 @@ from coasize.layout import bitcell, build, draw, lef, tile
 from coasize.layout.bitcell import STRAP_WIDTH, LayoutError
 from coasize.layout.draw import to_dbu
 from coasize.layout.rules import LAYERS, RULES
+from flattened import flat, flat_labels
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "cells" / "dense6t" / "sizing.toml"
@@ -26,21 +27,6 @@ def nominal():
 @pytest.fixture(scope="module")
 def tile8x8():
     return build.make_cells(nominal())
-
-
-def flat(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-
-
-def flat_labels(layout, cell, name):
-    found = []
-    shapes = cell.begin_shapes_rec(layout.layer(*LAYERS[f"{name}.label"]))
-    while not shapes.at_end():
-        if shapes.shape().is_text():
-            text = shapes.shape().text.transformed(shapes.trans())
-            found.append((text.string, db.Point(text.x, text.y)))
-        shapes.next()
-    return found
 
 
 def reach(contacts, nwell, distance, step, inside):

@@ -57,11 +57,9 @@ def nets(layout, cell):
     return pins, obstructions
 
 
-def macro(layout, cell, plan, role):
+def _text(layout, cell, cell_class, site, pins, obstructions, abutment):
     dbu = layout.dbu
     box = cell.bbox()
-    pins, obstructions = nets(layout, cell)
-    cell_class = "CORE" if role == "cell" else "CORE WELLTAP"
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
@@ -72,13 +70,15 @@ def macro(layout, cell, plan, role):
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {plan.sizing.name}_site ;",
     ]
-    for name in sorted(pins):
+    if site:
+        lines.append(f"  SITE {site} ;")
+    for name in sorted(pins, key=_port_order):
+        stem = name.rstrip("0123456789")
         lines.append(f"  PIN {name}")
-        lines.append(f"    DIRECTION {DIRECTIONS.get(name, 'INOUT')} ;")
+        lines.append(f"    DIRECTION {DIRECTIONS.get(stem, 'INOUT')} ;")
         lines.append(f"    USE {USES.get(name, 'SIGNAL')} ;")
-        if name in USES:
+        if abutment and name in USES:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for lef_layer, polygons in pins[name].items():
@@ -97,6 +97,12 @@ def macro(layout, cell, plan, role):
     lines.append(f"END {cell.name}")
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
+
+
+def macro(layout, cell, plan, role):
+    pins, obstructions = nets(layout, cell)
+    cell_class = "CORE" if role == "cell" else "CORE WELLTAP"
+    return _text(layout, cell, cell_class, f"{plan.sizing.name}_site", pins, obstructions, abutment=True)
 
 
 def block_nets(layout, cell):
@@ -126,40 +132,8 @@ def block_nets(layout, cell):
 
 
 def block(layout, cell):
-    dbu = layout.dbu
-    box = cell.bbox()
     pins, obstructions = block_nets(layout, cell)
-    lines = [
-        "VERSION 5.8 ;",
-        'BUSBITCHARS "[]" ;',
-        'DIVIDERCHAR "/" ;',
-        f"MACRO {cell.name}",
-        "  CLASS BLOCK ;",
-        f"  FOREIGN {cell.name} ;",
-        "  ORIGIN 0.000 0.000 ;",
-        f"  SIZE {_um(box.width(), dbu)} BY {_um(box.height(), dbu)} ;",
-        "  SYMMETRY X Y ;",
-    ]
-    for name in sorted(pins, key=_port_order):
-        lines.append(f"  PIN {name}")
-        lines.append(f"    DIRECTION {DIRECTIONS.get(name.rstrip('0123456789'), 'INOUT')} ;")
-        lines.append(f"    USE {USES.get(name, 'SIGNAL')} ;")
-        lines.append("    PORT")
-        for lef_layer, polygons in pins[name].items():
-            lines.append(f"      LAYER {lef_layer} ;")
-            for polygon in polygons:
-                lines.extend(_shape_lines(polygon, dbu, "        "))
-        lines.append("    END")
-        lines.append(f"  END {name}")
-    lines.append("  OBS")
-    for lef_layer, polygons in obstructions.items():
-        lines.append(f"    LAYER {lef_layer} ;")
-        for polygon in polygons:
-            lines.extend(_shape_lines(polygon, dbu, "      "))
-    lines.append("  END")
-    lines.append(f"END {cell.name}")
-    lines.append("END LIBRARY")
-    return "\n".join(lines) + "\n"
+    return _text(layout, cell, "BLOCK", None, pins, obstructions, abutment=False)
 
 
 def _port_order(name):

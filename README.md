@@ -319,16 +319,16 @@ Wall time of each check of dense6t, as `signoff run` printed it during `HOME= CI
 | unit tests | pytest, 758 tests and 2 listed misses, with the CI sweep and its runs of signoff sim | 183 s | 201 s |
 | `.ci/run` | pip install, unit tests, `make cells`, `make signoff` | 12 min 41 s | 6 min 42 s |
 
-With the lvt cell, the row drv_3sigma and the third fault entry, `HOME= CI=true bash .ci/run` in fresh clones of commit 471aaa7 took 11 min 9 s pinned to two cores with taskset (spec 349 s, faults 115 s, unit tests 172 s for 1014 tests and 2 listed misses) and 5 min 40 s on all eight (spec 93 s, faults 38 s, unit tests 176 s). With the tile, at commit 44b6d1e, it took 11 min 33 s pinned to two cores (spec 370 s, faults 117 s, unit tests 175 s for 1072 tests and 2 listed misses). With the tile's pattern test and density, at commit ebca80b, it took 23 min 49 s pinned to two cores (spec 612 s, faults 529 s, unit tests 256 s for 1152 tests and 2 listed misses). The table above stays as the run of 25d2e68 measured it.
+With the lvt cell, the row drv_3sigma and the third fault entry, `HOME= CI=true bash .ci/run` in fresh clones of commit 471aaa7 took 11 min 9 s pinned to two cores with taskset (spec 349 s, faults 115 s, unit tests 172 s for 1014 tests and 2 listed misses) and 5 min 40 s on all eight (spec 93 s, faults 38 s, unit tests 176 s). With the tile, at commit 44b6d1e, it took 11 min 33 s pinned to two cores (spec 370 s, faults 117 s, unit tests 175 s for 1072 tests and 2 listed misses). With the tile's pattern test and density, at commit ebca80b, it took 23 min 49 s pinned to two cores (spec 612 s, faults 529 s, unit tests 256 s for 1152 tests and 2 listed misses), and at commit 469c3b6 12 min 3 s on all eight (spec 190 s, faults 260 s). The table above stays as the run of 25d2e68 measured it.
 
 | Pattern work, at commit ebca80b, pinned to two cores | Wall time | CPU time |
 |---|---|---|
 | the 10 runs of the pattern row, `signoff sim signoff/dense6t.toml pattern --corner tt,ss,ff,sf,fs --at temp=-40,125 --samples 0 -j 2` | 254 s | 495 s, 49.5 s a run |
 | the fault entry wordline_pin in the faults check of `.ci/run`, patch and `make cells` | 3 s | |
-| its 10 pattern runs, with the extraction of the faulted tile, one at a time as signoff runs a fault entry | 464 s | about 464 s |
+| its 10 pattern runs, with the extraction of the faulted tile, one at a time as signoff runs a fault entry | 464 s | not measured apart |
 
 The tile's extraction and LVS, `signoff extract signoff/dense6t.toml dense6t_tile8x8` pinned to two cores with taskset at commit cb3133a, took 1.1 s to 1.3 s of wall time in three runs for its 384 devices.
 
 signoff loads each corner's model files directly, so a testbench run costs about 0.6 s, not the 6 s to 8 s of a deck that loads the PDK's models through `.lib`. A retention run costs more. The 320 runs of the drv row took 676 CPU seconds of ngspice on two cores, 2.1 s a run, from 1.2 s at fs and 125 C to 4.5 s at ss and -40 C, where most DC steps fall back to gmin stepping, and the command's start adds about 0.1 s. With the user time of the whole run that is 12.6 CPU minutes on two cores and 14.6 on eight.
 
-The plan's budget priced the drv row at 4 CPU minutes (0.7 s a run) and the whole of both designs at about 16 minutes on 2 cores. The drv row costs about three times that, since signoff's ngspice runs in the compatibility mode hs a and the cold runs fall back to gmin stepping. The whole `.ci/run` of dense6t took 12 min 41 s on 2 cores at 25d2e68 and 11 min 9 s at 471aaa7. The retention design, with its own 320 drv runs, its tile and pattern bench and the second faulted copy, is priced from these figures at about 12 more minutes on 2 cores, which keeps CI under its 60 minutes. Against commit 44b6d1e, the pattern row and its fault entry added 242 s to the spec check and 412 s to the faults check on 2 cores, since signoff runs a fault entry's 10 runs one after another. The second design is not built, so its share is not timed yet.
+The plan's budget priced the drv row at 4 CPU minutes (0.7 s a run) and the whole of both designs at about 16 minutes on 2 cores. The drv row costs about three times that, since signoff's ngspice runs in the compatibility mode hs a and the cold runs fall back to gmin stepping. The whole `.ci/run` of dense6t took 12 min 41 s on 2 cores at 25d2e68 and 11 min 9 s at 471aaa7. Before the pattern runs were timed, the retention design with its own 320 drv runs and second faulted copy was priced at about 12 more minutes on 2 cores. Against commit 44b6d1e, the pattern row of dense6t and its fault entry added 242 s to the spec check and 412 s to the faults check on 2 cores, since signoff runs a fault entry's 10 runs one after another. If the retention tile costs the same, both designs come to about 47 minutes on 2 cores, past the 45-minute mark and under the limit of 60, so the pattern sequence is to be shortened, every cell still read in both states, before the retention design lands. The second design is not built, so its share is not timed yet.
