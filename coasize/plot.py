@@ -143,7 +143,7 @@ def pattern_figure(run_dir):
     slowest = max(flips, key=lambda flip: flip[3])
 
     figure, axes = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI, layout="constrained")
-    for panel, (index, row, column), kind in ((axes[0], least[:3], "read"), (axes[1], slowest[:3], "write")):
+    for panel, (index, row, column) in ((axes[0], least[:3]), (axes[1], slowest[:3])):
         start = index * pattern.SLOT
         window = (lines["time"] >= start) & (lines["time"] <= start + pattern.SLOT)
         time = lines["time"][window] - start
@@ -158,7 +158,9 @@ def pattern_figure(run_dir):
     start = index * pattern.SLOT
     window = (run["time"] >= start) & (run["time"] <= start + pattern.SLOT)
     axes[1].plot(run["time"][window] - start, run["states"][row, column][window], color=MARK, label="q - qb")
-    axes[0].axvline(sense, color=MARK, linestyle="--", label=f"sense, split {abs(least[4]):.3f} V")
+    # the split in the sense of the written bit, below zero for a wrong read
+    split = least[4] if least[3] else -least[4]
+    axes[0].axvline(sense, color=MARK, linestyle="--", label=f"sense, split {split:.3f} V")
     axes[0].set_title(f"read of row {least[1]}, least split (column {least[2]})")
     axes[1].set_title(f"write of row {slowest[1]}, slowest flip (column {slowest[2]}, {slowest[3] * 1000:.0f} ps)")
     for panel in axes:

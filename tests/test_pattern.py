@@ -518,3 +518,23 @@ def test_signoff_sim_on_the_schematic_holds_every_cell_at_each_phase_end(signoff
     assert (run["rows"], run["columns"]) == (8, 8)
     assert measure.state_errors(run) == []
     assert re.search(r"\berrors=0\b", printed), printed[-800:]
+
+
+def test_plot_of_the_schematic_run(healthy, tmp_path):
+    from coasize import plot
+
+    png = tmp_path / "pattern.png"
+    assert plot.write_png("pattern", healthy, png) == png
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_without_the_bitlines_fails(healthy, tmp_path):
+    from coasize import plot
+
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in (measure.LINES, measure.STATES):
+        shutil.copy(healthy / name, folder / name)
+    with pytest.raises(VectorFileError, match="file not found"):
+        plot.write_png("pattern", folder, tmp_path / "pattern.png")
+    assert not (tmp_path / "pattern.png").exists()
