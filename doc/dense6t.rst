@@ -364,6 +364,6 @@ The specification row standby_leakage reads the figure leakage of currents.sp.
 Strap cell
 ----------
 
-dense6t_strap is 0.84 um wide, the least width of an n-well (nwell.1), and as high as the bitcell, 2.93 um. It abuts the bitcell at the end of a row. A p-tap at its foot, partly under the VSS rail, ties the p-well to VSS, and an n-tap at its head, partly under the VDD rail, ties the n-well to VDD. Two vertical met2 straps, one on VSS and one on VDD, carry the supplies across the rows, and the VSS rail, the VDD rail and the wordline pass through on met1. Its schematic has the ports WL, VDD and VSS and no device.
+dense6t_strap is 0.84 um wide, the least width of an n-well (nwell.1), and as high as the bitcell, 2.555 um. It abuts the bitcell at the end of a row. A p-tap at its foot, partly under the VSS rail, ties the p-well to VSS, and an n-tap at its head, partly under the VDD rail, ties the n-well to VDD. Two vertical met2 straps, one on VSS and one on VDD, carry the supplies across the rows, and the VSS rail, the VDD rail and the wordline pass through on met1. Its schematic has the ports WL, VDD and VSS and no device.
 
 Sign-off's lvs check refuses a schematic that holds no device, so the strap's lvs item fails. It stands as a tool row in signoff/pending, and tests/test_connectivity.py checks the strap's nets and taps from its layout in its place. The strap passes drc, pex and lef.
